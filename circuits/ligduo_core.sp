@@ -1,0 +1,177 @@
+* ==========================================================================
+* ligduo_core.sp   followers, level shifts and tied-port Gilbert doubler
+* ==========================================================================
+
+.subckt ligduo_core vcc vss inp inn colp coln footp footn vbn qp qn
+
+* --------------------------------------------------------------------------
+* Followers
+* --------------------------------------------------------------------------
+
+* eight units a phase, 0.375 mA each, so the follower Vbe match is 1/sqrt(8) of a unit
+xqfp1    vcc    inp    ep     vss  npn13G2  Nx=1
+xqfp2    vcc    inp    ep     vss  npn13G2  Nx=1
+xqfp3    vcc    inp    ep     vss  npn13G2  Nx=1
+xqfp4    vcc    inp    ep     vss  npn13G2  Nx=1
+xqfp5    vcc    inp    ep     vss  npn13G2  Nx=1
+xqfp6    vcc    inp    ep     vss  npn13G2  Nx=1
+xqfp7    vcc    inp    ep     vss  npn13G2  Nx=1
+xqfp8    vcc    inp    ep     vss  npn13G2  Nx=1
+
+xqfn1    vcc    inn    en     vss  npn13G2  Nx=1
+xqfn2    vcc    inn    en     vss  npn13G2  Nx=1
+xqfn3    vcc    inn    en     vss  npn13G2  Nx=1
+xqfn4    vcc    inn    en     vss  npn13G2  Nx=1
+xqfn5    vcc    inn    en     vss  npn13G2  Nx=1
+xqfn6    vcc    inn    en     vss  npn13G2  Nx=1
+xqfn7    vcc    inn    en     vss  npn13G2  Nx=1
+xqfn8    vcc    inn    en     vss  npn13G2  Nx=1
+
+* follower sinks, 2 mA a phase
+* plain resistors, because an npn13G2 sink under E would pass 1.5 V Vce at
+* fast hot and a resistor pair matches better than a transistor pair
+xrsfp   ep     vss    vss    rppd          w=2u    l=4.55u
+xrsfn   en     vss    vss    rppd          w=2u    l=4.55u
+
+* --------------------------------------------------------------------------
+* Level shifts
+* --------------------------------------------------------------------------
+
+* R1 of 27 ohm keeps Is R1 near 27 mV and sets the trim LSB with the follower
+xr1p    ep     qp     vss    rppd          w=10u   l=0.9u
+xr1n    en     qn     vss    rppd          w=10u   l=0.9u
+* R2 of 550 ohm puts the lower tap 0.55 V under the quad tap, the most that
+* leaves the tail out of saturation at 3.135 V, -40 C
+xr2p    qp     lp     vss    rppd          w=4u    l=8.33u
+xr2n    qn     ln     vss    rppd          w=4u    l=8.33u
+* bypass so the lower pair sees nearly the quad drive (600 fF against about 100 fF)
+xc1p    ep     qp     cap_cmim             w=10u   l=10u
+xc1n    en     qn     cap_cmim             w=10u   l=10u
+xc2p    qp     lp     cap_cmim             w=20u   l=20u
+xc2n    qn     ln     cap_cmim             w=20u   l=20u
+
+* string sinks, 1 mA a phase in sixteen units, because their match sets Is R2
+* 600 ohm drops 0.6 V, so the sink stays below 1.5 V Vce at fast hot
+xqssp1    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp2    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp3    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp4    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp5    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp6    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp7    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp8    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp9    cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp10   cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp11   cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp12   cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp13   cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp14   cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp15   cssp   vbn    essp   vss  npn13G2  Nx=1
+xqssp16   cssp   vbn    essp   vss  npn13G2  Nx=1
+xrsspe  essp   vss    vss    rppd          w=4u    l=3.1u
+xrsspc  lp     cssp   vss    rppd          w=1u    l=2.17u
+
+xqssn1    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn2    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn3    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn4    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn5    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn6    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn7    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn8    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn9    cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn10   cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn11   cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn12   cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn13   cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn14   cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn15   cssn   vbn    essn   vss  npn13G2  Nx=1
+xqssn16   cssn   vbn    essn   vss  npn13G2  Nx=1
+xrssne  essn   vss    vss    rppd          w=4u    l=3.1u
+xrssnc  ln     cssn   vss    rppd          w=1u    l=2.17u
+
+* --------------------------------------------------------------------------
+* Gilbert quad, LO port on the quad taps
+* --------------------------------------------------------------------------
+
+* four units a device at 0.375 mA mean
+xq1u1    colp   qp     ea     vss  npn13G2  Nx=1
+xq1u2    colp   qp     ea     vss  npn13G2  Nx=1
+xq1u3    colp   qp     ea     vss  npn13G2  Nx=1
+xq1u4    colp   qp     ea     vss  npn13G2  Nx=1
+xq2u1    coln   qn     ea     vss  npn13G2  Nx=1
+xq2u2    coln   qn     ea     vss  npn13G2  Nx=1
+xq2u3    coln   qn     ea     vss  npn13G2  Nx=1
+xq2u4    coln   qn     ea     vss  npn13G2  Nx=1
+xq3u1    colp   qn     eb     vss  npn13G2  Nx=1
+xq3u2    colp   qn     eb     vss  npn13G2  Nx=1
+xq3u3    colp   qn     eb     vss  npn13G2  Nx=1
+xq3u4    colp   qn     eb     vss  npn13G2  Nx=1
+xq4u1    coln   qp     eb     vss  npn13G2  Nx=1
+xq4u2    coln   qp     eb     vss  npn13G2  Nx=1
+xq4u3    coln   qp     eb     vss  npn13G2  Nx=1
+xq4u4    coln   qp     eb     vss  npn13G2  Nx=1
+
+* --------------------------------------------------------------------------
+* Lower pair, RF port on the lower taps
+* --------------------------------------------------------------------------
+
+* four units a device at 0.75 mA mean, near the fT peak at full swing
+xq5u1    ea     lp     et     vss  npn13G2  Nx=1
+xq5u2    ea     lp     et     vss  npn13G2  Nx=1
+xq5u3    ea     lp     et     vss  npn13G2  Nx=1
+xq5u4    ea     lp     et     vss  npn13G2  Nx=1
+xq6u1    eb     ln     et     vss  npn13G2  Nx=1
+xq6u2    eb     ln     et     vss  npn13G2  Nx=1
+xq6u3    eb     ln     et     vss  npn13G2  Nx=1
+xq6u4    eb     ln     et     vss  npn13G2  Nx=1
+
+* --------------------------------------------------------------------------
+* Tail
+* --------------------------------------------------------------------------
+
+* npn13G2, not sg13_lv, because et rises toward 2.3 V with IREF absent
+xqt1    et     vbn    etl    vss  npn13G2  Nx=1
+xqt2    et     vbn    etl    vss  npn13G2  Nx=1
+xqt3    et     vbn    etl    vss  npn13G2  Nx=1
+xqt4    et     vbn    etl    vss  npn13G2  Nx=1
+xqt5    et     vbn    etl    vss  npn13G2  Nx=1
+xqt6    et     vbn    etl    vss  npn13G2  Nx=1
+xrte    etl    vss    vss    rppd          w=10u   l=0.6u
+
+* --------------------------------------------------------------------------
+* Loads
+* --------------------------------------------------------------------------
+
+* 6 mA x 110 ohm = 0.66 V keeps the quad below 1.5 V Vce at 3.465 V, -40 C
+xrcm    vcc    cm     vss    rppd          w=10u   l=4.1u
+* 3 ohm at each coil foot gives the trim a DC reading that does not hang on the coil metal
+xrftp   cm     footp  vss    rsil          w=6u    l=1.7u
+xrftn   cm     footn  vss    rsil          w=6u    l=1.7u
+* 2 pF holds the foot at RF, so the tank keeps its Q
+xcftp   footp  cm     cap_cmim             w=36u   l=36u
+xcftn   footn  cm     cap_cmim             w=36u   l=36u
+* loads the tank to a Q near 3
+xrpar   colp   coln   vss    rppd          w=2u    l=2.2u
+
+* --------------------------------------------------------------------------
+* Estimated wire loads until the core is drawn
+* --------------------------------------------------------------------------
+
+* 3 fF: 30 um of Metal2 from each follower to its string
+cwep    ep     vss    3f
+cwen    en     vss    3f
+* 4 fF: quad taps run to four quad units and the DAC cascode
+cwqp    qp     vss    4f
+cwqn    qn     vss    4f
+* 2 fF: short lower-tap wires
+cwlp    lp     vss    2f
+cwln    ln     vss    2f
+* 5 fF: collector rails across the quad and on to the coil
+cwcp    colp   vss    5f
+cwcn    coln   vss    5f
+* 3 fF: quad emitter and tail nodes
+cwea    ea     vss    3f
+cweb    eb     vss    3f
+cwet    et     vss    3f
+.ends ligduo_core

@@ -1,0 +1,147 @@
+# ==========================================================================
+# post.py   figures from the raw files of the bench decks
+# ==========================================================================
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from ligduo import netlist, spectrum, vertex
+from ligduo.raw import RawFileError, read_raw
+
+PIN_DBM      = -5.0
+PERIODS      = 16
+TRAN_RUNS    = {"76": ("tran_38.raw", 38e9), "81": ("tran_40.raw", 40.5e9)}
+RANGE_RUNS   = ("range_0.raw", "range_plus.raw", "range_minus.raw")
+QUIET_RUNS   = ("quiet_diff.raw", "quiet_common.raw", "quiet_supply.raw")
+QUIET_WINDOW = 0.5e-9
+
+
+def _folder():
+    return pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def _devices(folder):
+    return netlist.devices(folder / "run.sp")
+
+
+def _real(waves, name):
+    if name not in waves:
+        raise RawFileError(f"no trace {name}")
+    return np.real(waves[name])
+
+
+def _window(time, seconds):
+    return time >= time[-1] - seconds
+
+
+# --------------------------------------------------------------------------
+# Whole-circuit transient
+# --------------------------------------------------------------------------
+
+def tran(folder):
+    devices = _devices(folder)
+    figures, margins, powers, vce, lv = {}, [], [], [], []
+    for band, (name, f0) in TRAN_RUNS.items():
+        waves = read_raw(folder / name)
+        time = _real(waves, "time")
+        vout = _real(waves, "v(outp)") - _real(waves, "v(outn)")
+        tones = spectrum.doubler_figures(time, vout, f0, PIN_DBM, PERIODS)
+        figures[f"gain_{band}_db"] = tones["gain_db"]
+        margins.append(tones["tone_margin_db"])
+
+        inside = _window(time, PERIODS / f0)
+        supply = _real(waves, "v(vcc)") * -_real(waves, "i(vvcc)")
+        span = time[inside][-1] - time[inside][0]
+        powers.append(np.trapezoid(supply[inside], time[inside]) / span)
+        vce.append(netlist.vce_peak(devices, waves))
+        lv.append(netlist.lv_peak(devices, waves))
+
+    figures["tone_margin_db"] = min(margins)
+    figures["power_mw"] = max(powers) * 1e3
+    worst_vce = max(vce, key=lambda item: item[0])
+    worst_lv = max(lv, key=lambda item: item[0])
+    print(f"worst Vce at {worst_vce[1]}, worst sg13_lv voltage at {worst_lv[1]}")
+    figures["vce_peak_v"] = worst_vce[0]
+    figures["lv_peak_v"] = worst_lv[0]
+    return figures
+
+
+# --------------------------------------------------------------------------
+# Trim range from the vertex of the DC transfer
+# --------------------------------------------------------------------------
+
+def range_mv(zero, plus, minus):
+    """Smaller of the two trim spans, signed, so a swapped sign reads negative."""
+    return min(plus - zero, zero - minus) * 1e3
+
+
+def trim_range(folder):
+    vertices = []
+    for name in RANGE_RUNS:
+        waves = read_raw(folder / name)
+        vin = _real(waves, "v(inp)") - _real(waves, "v(inn)")
+        vout = _real(waves, "v(outp)") - _real(waves, "v(outn)")
+        vertices.append(vertex.vertex(vin, vout))
+    zero, plus, minus = vertices
+    print(f"vertex at code 0 {zero * 1e3:+.3f} mV, +31 {plus * 1e3:+.3f} mV, -31 {minus * 1e3:+.3f} mV")
+    return {"range_mv": range_mv(zero, plus, minus), "offset_mv": zero * 1e3}
+
+
+# --------------------------------------------------------------------------
+# Ringing with no drive
+# --------------------------------------------------------------------------
+
+def ring(time, outp, outn, seconds=QUIET_WINDOW):
+    """Largest peak to peak of either output or their difference at the end."""
+    inside = _window(time, seconds)
+    return max(float(np.ptp(trace[inside])) for trace in (outp, outn, outp - outn))
+
+
+def quiet(folder):
+    worst = 0.0
+    for name in QUIET_RUNS:
+        waves = read_raw(folder / name)
+        worst = max(worst, ring(_real(waves, "time"), _real(waves, "v(outp)"), _real(waves, "v(outn)")))
+    return {"ring_mvpp": worst * 1e3}
+
+
+# --------------------------------------------------------------------------
+# Device limits at trim codes and with IREF absent
+# --------------------------------------------------------------------------
+
+def stress(folder):
+    devices = _devices(folder)
+    biased = sorted(folder.glob("stress_bias_*.raw"))
+    unbiased = sorted(folder.glob("stress_noiref_*.raw"))
+    if len(biased) != 10 or len(unbiased) != 5:
+        raise RawFileError(f"expected 10 biased and 5 unbiased runs, found {len(biased)} and {len(unbiased)}")
+    vce = [netlist.vce_peak(devices, read_raw(path)) for path in biased]
+    lv = [netlist.lv_peak(devices, read_raw(path)) for path in biased + unbiased]
+    worst_vce = max(vce, key=lambda item: item[0])
+    worst_lv = max(lv, key=lambda item: item[0])
+    print(f"worst Vce at {worst_vce[1]}, worst sg13_lv voltage at {worst_lv[1]}")
+    return {"vce_peak_v": worst_vce[0], "lv_peak_v": worst_lv[0]}
+
+
+BENCHES = {"tran": tran, "trim_range": trim_range, "quiet": quiet, "stress": stress}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m ligduo.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](_folder())
+    except (RawFileError, netlist.NetlistError, ValueError, KeyError) as error:
+        print(f"{argv[1]} post failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
