@@ -11,14 +11,15 @@ SAMPLES ?= 50
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: typical test pytest signoff sim offset-mc clean
+.PHONY: typical test pytest signoff sim offset-mc plots clean
 
 # --------------------------------------------------------------------------
 # Typical transient and its spectrum
 # --------------------------------------------------------------------------
 
 typical:
-	signoff sim $(CONFIG) tran --corner tt
+	signoff sim $(CONFIG) tran --corner tt --out build/typical
+	grep "output tones" build/typical/spec/tran/tt/post.log
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
@@ -42,6 +43,14 @@ sim:
 offset-mc:
 	signoff sim $(CONFIG) trim_range --corner tt --samples $(SAMPLES) --out build/offset-mc
 	$(PYTHON) -m ligduo.offset build/offset-mc
+
+# --------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# --------------------------------------------------------------------------
+
+plots:
+	signoff sim $(CONFIG) tran trim_range --corner tt --samples 0 --out build/plots
+	$(PYTHON) -m ligduo.plots build/plots/spec/tran/tt build/plots/spec/trim_range/tt doc/img
 
 clean:
 	rm -rf build

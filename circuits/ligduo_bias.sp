@@ -25,8 +25,8 @@ xrref   eref  vss   vss   rppd          w=1u    l=7.56u
 
 * supplies the base current of about 20 mA of sinks, so IREF sets the line alone
 xqhelp  chelp iref  vbn   vss  npn13G2  Nx=1
-* 1.4 V drop holds the helper below 1.5 V Vce at 3.465 V and out of saturation at 3.135 V
-xrhelp  vcc   chelp vss   rppd          w=1u    l=10.06u
+* 1.5 V drop holds the helper below 1.5 V Vce at 3.465 V and out of saturation at 3.135 V
+xrhelp  vcc   chelp vss   rppd          w=1u    l=10.63u
 * 0.5 mA keeps the helper fast and pulls vbn down without IREF
 xrpull  vbn   vss   vss   rppd          w=1u    l=8.4u
 .ends ligduo_bias

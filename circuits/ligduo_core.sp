@@ -41,16 +41,18 @@ xrsfn   en     vss    vss    rppd          w=2u    l=4.55u
 xr1p    ep     qp     vss    rppd          w=10u   l=0.9u
 xr1n    en     qn     vss    rppd          w=10u   l=0.9u
 * R2 of 550 ohm puts the lower tap 0.55 V under the quad tap, the most that
-* leaves the tail out of saturation at 3.135 V, -40 C
-xr2p    qp     lp     vss    rppd          w=4u    l=8.33u
-xr2n    qn     ln     vss    rppd          w=4u    l=8.33u
+* leaves the tail out of saturation at 3.135 V, -40 C. 133 um2 keeps its
+* mismatch near 0.5 mV of offset.
+xr2p    qp     lp     vss    rppd          w=8u    l=16.6u
+xr2n    qn     ln     vss    rppd          w=8u    l=16.6u
 * bypass so the lower pair sees nearly the quad drive (600 fF against about 100 fF)
 xc1p    ep     qp     cap_cmim             w=10u   l=10u
 xc1n    en     qn     cap_cmim             w=10u   l=10u
 xc2p    qp     lp     cap_cmim             w=20u   l=20u
 xc2n    qn     ln     cap_cmim             w=20u   l=20u
 
-* string sinks, 1 mA a phase in sixteen units, because their match sets Is R2
+* string sinks, 1 mA a phase in sixteen units, because their match sets Is R2.
+* The emitter resistor is 206 um2, because at 12 um2 it alone gave 2.3 mV of offset.
 * 600 ohm drops 0.6 V, so the sink stays below 1.5 V Vce at fast hot
 xqssp1    cssp   vbn    essp   vss  npn13G2  Nx=1
 xqssp2    cssp   vbn    essp   vss  npn13G2  Nx=1
@@ -68,7 +70,7 @@ xqssp13   cssp   vbn    essp   vss  npn13G2  Nx=1
 xqssp14   cssp   vbn    essp   vss  npn13G2  Nx=1
 xqssp15   cssp   vbn    essp   vss  npn13G2  Nx=1
 xqssp16   cssp   vbn    essp   vss  npn13G2  Nx=1
-xrsspe  essp   vss    vss    rppd          w=4u    l=3.1u
+xrsspe  essp   vss    vss    rppd          w=16u   l=12.9u
 xrsspc  lp     cssp   vss    rppd          w=1u    l=2.17u
 
 xqssn1    cssn   vbn    essn   vss  npn13G2  Nx=1
@@ -87,7 +89,7 @@ xqssn13   cssn   vbn    essn   vss  npn13G2  Nx=1
 xqssn14   cssn   vbn    essn   vss  npn13G2  Nx=1
 xqssn15   cssn   vbn    essn   vss  npn13G2  Nx=1
 xqssn16   cssn   vbn    essn   vss  npn13G2  Nx=1
-xrssne  essn   vss    vss    rppd          w=4u    l=3.1u
+xrssne  essn   vss    vss    rppd          w=16u   l=12.9u
 xrssnc  ln     cssn   vss    rppd          w=1u    l=2.17u
 
 * --------------------------------------------------------------------------

@@ -31,8 +31,8 @@ xqbt6    ct     vbn    etl    vss  npn13G2  Nx=1
 xqbt7    ct     vbn    etl    vss  npn13G2  Nx=1
 xqbt8    ct     vbn    etl    vss  npn13G2  Nx=1
 xrte    etl    vss    vss    rppd          w=20u   l=0.97u
-* 110 ohm drops 0.85 V, so the tail stays below 1.5 V Vce at fast hot
-xrtc    eb     ct     vss    rppd          w=10u   l=4.1u
+* 100 ohm holds the tail below 1.5 V Vce at fast hot and 0.45 V Vbc at slow cold
+xrtc    eb     ct     vss    rppd          w=10u   l=3.7u
 
 * --------------------------------------------------------------------------
 * Coil returns

@@ -141,11 +141,10 @@ def lv_peak(device_list, waves):
     for device in device_list:
         if not device.kind.startswith("sg13_lv"):
             continue
-        terminals = [np.broadcast_to(_wave(waves, net), np.shape(waves["time"]) if "time" in waves else ())
-                     for net in device.nets.values()]
+        terminals = [_wave(waves, net) for net in device.nets.values()]
         for i in range(len(terminals)):
             for j in range(i + 1, len(terminals)):
-                value = float(np.max(np.abs(terminals[i] - terminals[j])))
+                value = float(np.max(np.abs(np.asarray(terminals[i] - terminals[j]))))
                 worst = max(worst, (value, device.path), key=lambda item: item[0])
     if worst[1] is None:
         raise NetlistError("no sg13_lv device in the netlist")

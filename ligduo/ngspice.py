@@ -3,7 +3,6 @@
 # ==========================================================================
 
 import ctypes
-import ctypes.util
 import os
 import pathlib
 
@@ -55,6 +54,22 @@ class Session:
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._start_up()
+
+    # The shared library does not read the start-up file that the batch
+    # program reads, so its commands (OSDI models, one thread) are sent here.
+    def _start_up(self):
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if not folder:
+            raise NgspiceError("SPICE_USERINIT_DIR is not set, so the kit's OSDI models cannot be loaded")
+        path = pathlib.Path(folder) / ".spiceinit"
+        try:
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            raise NgspiceError(f"{path}: {error}") from error
+        for line in lines:
+            if line.strip() and not line.lstrip().startswith("*"):
+                self.command(line.strip())
 
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")

@@ -49,6 +49,8 @@ def tran(folder):
         time = _real(waves, "time")
         vout = _real(waves, "v(outp)") - _real(waves, "v(outn)")
         tones = spectrum.doubler_figures(time, vout, f0, PIN_DBM, PERIODS)
+        levels = ", ".join(f"{k} f0 {tones[f'h{k}_dbm']:.1f}" for k in range(1, 7))
+        print(f"output tones at fin {f0 / 1e9:g} GHz (dBm into 100 ohm): {levels}")
         figures[f"gain_{band}_db"] = tones["gain_db"]
         margins.append(tones["tone_margin_db"])
 

@@ -22,8 +22,10 @@ def read_raw(path, traces=None) -> dict[str, numpy.ndarray]:
     # header and plot list
     # The dialect is always given because without it spicelib may read a
     # truncated file silently. Every spicelib error becomes RawFileError.
+    # Every trace is read in one pass. Reading them one at a time later
+    # costs a pass over the file each, which took 24 GB on a full macro.
     try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
         names = [str(name) for name in raw.get_trace_names()]
     except Exception as error:
         raise RawFileError(f"{path}: unreadable raw file ({error})") from error

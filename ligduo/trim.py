@@ -102,7 +102,7 @@ class TrimBench:
 
     def residual(self, code):
         """Input shift at which the readings at +26 and -26 mV match."""
-        for span, step in ((1e-3, 0.05e-3), (20e-3, 0.5e-3)):
+        for span, step in ((1e-3, 0.1e-3), (20e-3, 1e-3)):
             shifts = np.arange(-span, span + step / 2, step)
             values = np.array([self.difference(code, shift) for shift in shifts])
             try:

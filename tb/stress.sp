@@ -81,14 +81,15 @@ tran 0.25p 0.8n 0.55n 0.25p
 write stress_bias_tran_minus31.raw
 
 * IREF absent, DC
-alter iiref dc=0
+* A sweep of IREF down to zero, because an operating point with every HBT
+* off fails to converge when cold. Every step of it is judged.
 alter vsign dc=0
 alter vbit4 dc=0
 alter vbit3 dc=0
 alter vbit2 dc=0
 alter vbit1 dc=0
 alter vbit0 dc=0
-op
+dc iiref 100u 0 -5u
 write stress_noiref_0.raw
 
 alter vsign dc=1.2
@@ -97,7 +98,7 @@ alter vbit3 dc=0
 alter vbit2 dc=0
 alter vbit1 dc=0
 alter vbit0 dc=1.2
-op
+dc iiref 100u 0 -5u
 write stress_noiref_plus1.raw
 
 alter vsign dc=0
@@ -106,7 +107,7 @@ alter vbit3 dc=0
 alter vbit2 dc=0
 alter vbit1 dc=0
 alter vbit0 dc=1.2
-op
+dc iiref 100u 0 -5u
 write stress_noiref_minus1.raw
 
 alter vsign dc=1.2
@@ -115,7 +116,7 @@ alter vbit3 dc=1.2
 alter vbit2 dc=1.2
 alter vbit1 dc=1.2
 alter vbit0 dc=1.2
-op
+dc iiref 100u 0 -5u
 write stress_noiref_plus31.raw
 
 alter vsign dc=0
@@ -124,7 +125,7 @@ alter vbit3 dc=1.2
 alter vbit2 dc=1.2
 alter vbit1 dc=1.2
 alter vbit0 dc=1.2
-op
+dc iiref 100u 0 -5u
 write stress_noiref_minus31.raw
 .endc
 .end

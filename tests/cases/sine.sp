@@ -1,8 +1,7 @@
 sine.sp   generates sine.raw, RC filter on a 1 MHz sine for the raw reader tests
 * ==========================================================================
-* sine.sp   generates tests/cases/sine.raw for test_raw.py
+* sine.sp   RC filter on a sine, raw file for the reader tests
 * ==========================================================================
-* run from tests/cases: ngspice -b sine.sp
 
 * source and filter
 vsrc a 0 dc 0 sin(0 0.5 1meg)

@@ -1,0 +1,122 @@
+.. ==========================================================================
+.. design_review.rst   review of the Ligduo plan, faults and fixes
+.. ==========================================================================
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had not written
+it. They worked concrete cases through it by hand and reported only faults
+that they could show. A second reading of the plan and the specification
+added three cases (D1 to D3). Every fault below has its fix in the first
+cut, and the last column names the test or run that covers it.
+
+1. Faults and fixes
+-------------------
+
+The table lists each failing case, its severity, the fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A trim that keeps the better of the last two codes tried misses the
+       null by up to one LSB when the floor code ends in binary 00 or 11,
+       for example 0.43 mV residual at 4.04 LSB.
+     - high
+     - After the five bits the search reads the floor code k and k + 1 and
+       keeps the one nearer zero.
+     - Search tests at 0.04, 4.05, 11.95, 15.95 and 30.9 LSB of each sign
+       (tests/test_search.py), residual_offset row.
+   * - R2
+     - One DAC cascode cannot hold the npn13G2 Vce and the sg13_lv drain
+       limits at once, an unselected branch floats, npn13G2 steering pairs
+       cannot turn off against 0.6 V.
+     - high
+     - Two stacked npn13G2 cascodes per phase with the lower base on a
+       divider from VCC, an equal bleed on both phases, sg13_lv steering
+       pairs and degenerated sg13_lv unit sinks.
+     - stress bench (stress_vce, stress_lv rows), trim_range and
+       residual_offset rows.
+   * - R3
+     - An sg13_lv tail under the lower pair floats toward 2.3 V with IREF
+       absent.
+     - medium
+     - The core tail is an npn13G2 with an emitter resistor. No sg13_lv
+       device sits under a node that floats toward VCC.
+     - stress bench, DC with IREF = 0 (stress_lv row).
+   * - R4
+     - The output reading moves 15 to 60 uV per LSB, below what a tester
+       resolves, because the buffer coils short its DC gain.
+     - medium
+     - The buffer coils return through 120 ohm a side with a cap_cmim at
+       each coil foot, which gives the buffer a DC gain of a few.
+     - trim bench, trim_step row (at least 100 uV per LSB at 27 C).
+   * - R5
+     - The offset budget took Vbe mismatch as VT times the area draw. The
+       emitter resistance adds to it, and four follower units a side give
+       3.2 to 4.8 mV sigma.
+     - medium
+     - Eight follower units a side and four units a quad and lower-pair
+       device. The sigma is measured over 50 seeds before the LSB and the
+       unit current are fixed.
+     - make offset-mc (doc/offset.rst), offset_sigma goal, residual_offset
+       and trim_range rows.
+   * - R6
+     - A 12 mA buffer swings 0.31 V a side and reaches 1.45 V Vce at slow
+       cold and 3.465 V.
+     - medium
+     - The buffer tail is 8 mA and the headroom budget counts the
+       switched swing.
+     - vce_peak row, stress_vce row.
+   * - R7
+     - The core tank cannot be 150 ohm a side at a loaded Q of 2 to 3 with
+       70 fF of device capacitance.
+     - medium
+     - The gain budget starts from the device capacitance and the buffer
+       is sized to switch at 0.13 V.
+     - gain_76 and gain_81 rows at slow_cold.
+   * - D1
+     - The core coil was the only DC load of the trim reading. Its model
+       carried the full RF loss as DC resistance, so every simulation
+       showed a step per LSB that a real coil of about 0.2 ohm would not
+       give.
+     - medium
+     - A 3 ohm rsil resistor, bypassed by 2 pF of cap_cmim, sits at each
+       core coil foot. The coil model has 3.4 ohm/nH of DC resistance and
+       the rest of its loss as a shunt across the inductance.
+     - trim_step row, on the coil model with its realistic DC resistance.
+   * - D2
+     - A driver at VCC common mode with its coil returned to VCC, DC-coupled
+       to the pins, shunts the tester's forcing with 0.5 ohm a side. A
+       typical trim run outside CI with such a driver gave 4.5 uV of output
+       step per LSB, against 233 uV with series capacitors.
+     - medium
+     - Every driver couples through series capacitors. During the trim
+       only the termination and the tester conduct DC at INP and INN.
+     - trim_driver bench, trim_step_driver row (coil-loaded driver through
+       1 pF a side).
+   * - D3
+     - A ringing common mode leaves the differential output quiet, so a
+       differential step alone cannot show it.
+     - medium
+     - The quiet bench adds a common-mode input step and a 10 mV supply
+       step, and reads OUTP, OUTN and their difference.
+     - stable row.
+
+2. Checked and found sound
+--------------------------
+
+The reviewers also worked through the sign of the trim and its injection
+at the quad tap, the forcing of plus and minus 26 mV through 50 ohm
+against the termination to VCC, the phase of the two taps with their MIM
+bypass, the fundamental rejection of two tanks with 2 mV of drift, the
+power, the trim range at slow_cold and fast_hot, and the simulation time.
+Oscillation of the tuned buffer did not hold once its input loading was
+counted. The stable row still covers it.

@@ -1,0 +1,66 @@
+.. ==========================================================================
+.. failures.rst   design failures met on Ligduo, with cause and fix
+.. ==========================================================================
+
+Design failures
+===============
+
+Each failure below was seen in a simulation of the first-cut circuit. The
+figures come from scratch transients of the whole macro (38 GHz input,
+-5 dBm, 100 ohm load) and operating points at the corners named, run
+before the sign-off configuration was complete.
+
+1. Bias reference above 1.5 V Vce
+---------------------------------
+
+The reference npn13G2 of the bias line had its collector on the IREF pin,
+two Vbe above ground, and its emitter 0.3 V up. Its Vce was 1.63 V at
+typical. A 5 kohm rppd between the pin and the collector now drops 0.5 V,
+so the reference stays near 1.2 V Vce.
+
+2. Core tail saturated at slow cold
+-----------------------------------
+
+With 0.3 V of emitter degeneration on the bias line and 0.65 V across R2,
+the core tail had a forward Vbc of 0.62 V at ss, 3.135 V, -40 C, because
+three Vbe, Is R2 and the tail base all stack under the supply. The line
+now carries 0.2 V of degeneration and R2 drops 0.55 V, which leaves the
+tail at 0.40 V Vbc and the lower pair at 0.40 to 0.46 V Vbc with drive at
+the cold corners. Both are listed in the datasheet as a known margin.
+
+3. Follower sinks above 1.5 V Vce at fast hot
+---------------------------------------------
+
+An npn13G2 sink with a collector resistor under each follower emitter
+reached 1.72 V Vce at ff, 3.465 V, 105 C. A resistor that holds that
+corner leaves the sink saturated at 3.135 V, -40 C, because the emitter
+node moves with the supply and with Vbe. The follower sinks are now plain
+rppd resistors, which also match better than a transistor pair.
+
+4. Bias helper and buffer tail at the 1.5 V limit
+-------------------------------------------------
+
+The beta helper of the bias line reached 1.75 V Vce and the buffer tail
+1.61 V at ff, 3.465 V, 105 C. The helper collector resistor was raised
+to 2.65 kohm and the tail collector resistor to 110 ohm, which keeps the
+helper out of saturation at 3.135 V, -40 C.
+
+5. Tanks tuned on the small-signal response
+-------------------------------------------
+
+Coils chosen for a small-signal peak at 78.5 GHz (50 pH core, 70 pH
+buffer) gave 1 dB less gain at 76 GHz than at 81 GHz under drive, because
+the switched devices show less capacitance than at rest. The coils were
+set from the large-signal transient instead: 55 pH and 100 pH give equal
+gain at both band edges.
+
+6. Offset above the budget
+--------------------------
+
+The first 50-seed offset run gave 4.29 mV sigma against the 3 mV budget.
+Runs with the mismatch of one device group at a time showed the shared
+emitter resistor of each string sink (12 um2) worth 2.3 mV on its own,
+because it sets Is and so Is R2. It was enlarged to 206 um2 and R2 to 133
+um2. The 50-seed sigma stayed at 4.30 mV, because the npn13G2 area draw of
+the followers and the lower pair dominates over those seeds. The trim range
+still covers the worst seed, and the remaining fix is more units.
