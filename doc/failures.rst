@@ -64,3 +64,29 @@ because it sets Is and so Is R2. It was enlarged to 206 um2 and R2 to 133
 um2. The 50-seed sigma stayed at 4.30 mV, because the npn13G2 area draw of
 the followers and the lower pair dominates over those seeds. The trim range
 still covers the worst seed, and the remaining fix is more units.
+
+7. Sign pair with unequal LSBs
+------------------------------
+
+A sign pair of sg13_lv nmos devices against the 0.6 V reference left the
+DAC bus about 0.4 V lower for one sign than for the other. The output
+conductance of the unit sinks then made the two signs' LSBs differ by 7%
+in the DAC's own testbench at tt. Two CMOS inverters on a 1.15 V rail now
+drive both sign switches to the same gate level. They trip between 0.49
+and 0.71 V over the corners and draw no static current. The magnitude bits
+are still compared with the 0.6 V reference.
+
+8. Cascode bases pulled down by base current
+--------------------------------------------
+
+With the DAC cascode bases taken straight from a 6 uA divider, their base
+current pulled the lower base down by 0.4 V at ss, 105 C. Two stacked npn13G2
+followers now buffer the divider taps.
+
+9. DAC unit sinks out of saturation at slow cold
+------------------------------------------------
+
+An off bit leaves its unit sink only 0.24 V at ss, 3.135 V, -40 C. The unit
+sinks therefore run near weak inversion with about 0.1 V of degeneration,
+which puts the IPTAT pin at 0.40 V instead of the 0.7 V first planned, and
+the DAC draws up to 0.50 mA at 105 C because every unit is PTAT.

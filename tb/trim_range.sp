@@ -18,7 +18,7 @@ rsrcn   fn     inn    50
 * Sweeps
 * --------------------------------------------------------------------------
 
-* 0.1 V differential at the sources spans +-50 mV at the bases
+* +-0.1 V a side at the sources spans +-100 mV at the pins
 .control
 set filetype = binary
 dc vforce -0.1 0.1 0.5m
