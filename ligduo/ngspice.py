@@ -9,6 +9,8 @@ import pathlib
 import numpy as np
 
 LIBRARY_PATHS = ("/usr/local/lib/libngspice.so", "libngspice.so")
+ERROR_WORDS   = ("fatal", "timestep too small", "simulation interrupted", "aborted",
+                 "could not be simulated", "cannot recover")
 
 
 class NgspiceError(Exception):
@@ -75,9 +77,10 @@ class Session:
         line = text.decode(errors="replace")
         self.log.write(line + "\n")
         body = line.split(" ", 1)[1] if " " in line else line
+        # A warning that gmin stepping failed is followed by another method,
+        # so only errors and aborted analyses count.
         lowered = body.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered \
-                or "timestep too small" in lowered or "simulation interrupted" in lowered:
+        if lowered.startswith("error") or any(word in lowered for word in ERROR_WORDS):
             self.errors.append(body)
         return 0
 
