@@ -24,9 +24,10 @@ so the reference stays near 1.2 V Vce.
 With 0.3 V of emitter degeneration on the bias line and 0.65 V across R2,
 the core tail had a forward Vbc of 0.62 V at ss, 3.135 V, -40 C, because
 three Vbe, Is R2 and the tail base all stack under the supply. The line
-now carries 0.2 V of degeneration and R2 drops 0.55 V, which leaves the
-tail at 0.40 V Vbc and the lower pair at 0.40 to 0.46 V Vbc with drive at
-the cold corners. Both are listed in the datasheet as a known margin.
+now carries 0.2 V of degeneration and R2 drops 0.55 V. A transient at
+slow_cold then gave 0.40 V Vbc on the core tail and 0.39 V on the lower
+pair, and one at ff, 3.465 V, -40 C gave 0.46 V on the lower pair. These
+stand as known margins in the README.
 
 3. Follower sinks above 1.5 V Vce at fast hot
 ---------------------------------------------
@@ -41,9 +42,10 @@ rppd resistors, which also match better than a transistor pair.
 -------------------------------------------------
 
 The beta helper of the bias line reached 1.75 V Vce and the buffer tail
-1.61 V at ff, 3.465 V, 105 C. The helper collector resistor was raised
-to 2.65 kohm and the tail collector resistor to 110 ohm, which keeps the
-helper out of saturation at 3.135 V, -40 C.
+1.61 V at ff, 3.465 V, 105 C. The helper collector resistor was raised to
+2.8 kohm and the tail collector resistor to 100 ohm. The sign-off run then
+gave 1.47 V as the largest Vce at fast_hot, 105 C, and a transient at
+slow_cold gave 0.28 V Vbc on the helper and 0.44 V on the buffer tail.
 
 5. Tanks tuned on the small-signal response
 -------------------------------------------

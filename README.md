@@ -67,6 +67,17 @@ codes -31, 0 and +31, whose vertex the trim moves.
 
 ![DC transfer at three trim codes](doc/img/trim_transfer_tt.png)
 
+Some device margins are thin on the first cut and are carried to the work on
+corners. The table below lists them, each from a transient of the schematic
+at 38 GHz and -5 dBm, made outside CI unless it names the sign-off run.
+
+| Device | Figure | Condition |
+|---|---|---|
+| core tail npn13G2 | 0.40 V forward Vbc | slow_cold |
+| lower pair | 0.46 V forward Vbc | ff, 3.465 V, -40 C |
+| buffer tail | 0.44 V forward Vbc | slow_cold |
+| buffer tail | 1.47 V peak Vce against 1.5 V | fast_hot, 105 C, sign-off run |
+
 ## 2 Use
 
 Two commands cover normal work.
