@@ -41,9 +41,27 @@ def _window(time, seconds):
 # Whole-circuit transient
 # --------------------------------------------------------------------------
 
+def worst(pairs):
+    """Largest (value, where) pair, so the figure and its device stay together."""
+    return max(pairs, key=lambda item: item[0])
+
+
+def combine(runs):
+    """One set of figures from the runs at both band edges, worst of each."""
+    figures = {f"gain_{band}_db": run["gain_db"] for band, run in runs.items()}
+    figures["tone_margin_db"] = min(run["tone_margin_db"] for run in runs.values())
+    figures["power_mw"] = max(run["power_w"] for run in runs.values()) * 1e3
+    worst_vce = worst(run["vce"] for run in runs.values())
+    worst_lv = worst(run["lv"] for run in runs.values())
+    print(f"worst Vce at {worst_vce[1]}, worst sg13_lv voltage at {worst_lv[1]}")
+    figures["vce_peak_v"] = worst_vce[0]
+    figures["lv_peak_v"] = worst_lv[0]
+    return figures
+
+
 def tran(folder):
     devices = _devices(folder)
-    figures, margins, powers, vce, lv = {}, [], [], [], []
+    runs = {}
     for band, (name, f0) in TRAN_RUNS.items():
         waves = read_raw(folder / name)
         time = _real(waves, "time")
@@ -51,24 +69,15 @@ def tran(folder):
         tones = spectrum.doubler_figures(time, vout, f0, PIN_DBM, PERIODS)
         levels = ", ".join(f"{k} f0 {tones[f'h{k}_dbm']:.1f}" for k in range(1, 7))
         print(f"output tones at fin {f0 / 1e9:g} GHz (dBm into 100 ohm): {levels}")
-        figures[f"gain_{band}_db"] = tones["gain_db"]
-        margins.append(tones["tone_margin_db"])
 
         inside = _window(time, PERIODS / f0)
         supply = _real(waves, "v(vcc)") * -_real(waves, "i(vvcc)")
         span = time[inside][-1] - time[inside][0]
-        powers.append(np.trapezoid(supply[inside], time[inside]) / span)
-        vce.append(netlist.vce_peak(devices, waves))
-        lv.append(netlist.lv_peak(devices, waves))
-
-    figures["tone_margin_db"] = min(margins)
-    figures["power_mw"] = max(powers) * 1e3
-    worst_vce = max(vce, key=lambda item: item[0])
-    worst_lv = max(lv, key=lambda item: item[0])
-    print(f"worst Vce at {worst_vce[1]}, worst sg13_lv voltage at {worst_lv[1]}")
-    figures["vce_peak_v"] = worst_vce[0]
-    figures["lv_peak_v"] = worst_lv[0]
-    return figures
+        runs[band] = dict(tones,
+                          power_w=np.trapezoid(supply[inside], time[inside]) / span,
+                          vce=netlist.vce_peak(devices, waves),
+                          lv=netlist.lv_peak(devices, waves))
+    return combine(runs)
 
 
 # --------------------------------------------------------------------------
@@ -120,10 +129,8 @@ def stress(folder):
     unbiased = sorted(folder.glob("stress_noiref_*.raw"))
     if len(biased) != 10 or len(unbiased) != 5:
         raise RawFileError(f"expected 10 biased and 5 unbiased runs, found {len(biased)} and {len(unbiased)}")
-    vce = [netlist.vce_peak(devices, read_raw(path)) for path in biased]
-    lv = [netlist.lv_peak(devices, read_raw(path)) for path in biased + unbiased]
-    worst_vce = max(vce, key=lambda item: item[0])
-    worst_lv = max(lv, key=lambda item: item[0])
+    worst_vce = worst(netlist.vce_peak(devices, read_raw(path)) for path in biased)
+    worst_lv = worst(netlist.lv_peak(devices, read_raw(path)) for path in biased + unbiased)
     print(f"worst Vce at {worst_vce[1]}, worst sg13_lv voltage at {worst_lv[1]}")
     return {"vce_peak_v": worst_vce[0], "lv_peak_v": worst_lv[0]}
 

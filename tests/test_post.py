@@ -40,3 +40,22 @@ def test_ring_reads_only_the_last_half_nanosecond():
     assert post.ring(time, outp, outn) == 0.0
     late = np.where(time < 1.6e-9, 10e-3, 0.0)
     assert post.ring(time, 2.8 + late, 2.8 - late) == pytest.approx(20e-3)
+
+
+def _run(gain, margin, power, vce, lv):
+    return {"gain_db": gain, "tone_margin_db": margin, "power_w": power,
+            "vce": (vce, f"q at {vce}"), "lv": (lv, f"m at {lv}")}
+
+
+@pytest.mark.parametrize("first, second", [
+    (_run(2.0, 24.0, 0.077, 1.30, 1.20), _run(1.5, 22.0, 0.078, 1.40, 1.10)),
+    (_run(1.5, 22.0, 0.078, 1.40, 1.10), _run(2.0, 24.0, 0.077, 1.30, 1.20)),
+])
+def test_band_edges_combine_to_the_worst_in_either_order(first, second):
+    figures = post.combine({"76": first, "81": second})
+    assert figures["gain_76_db"] == first["gain_db"]
+    assert figures["gain_81_db"] == second["gain_db"]
+    assert figures["tone_margin_db"] == 22.0
+    assert figures["power_mw"] == pytest.approx(78.0)
+    assert figures["vce_peak_v"] == 1.40
+    assert figures["lv_peak_v"] == 1.20
