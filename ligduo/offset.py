@@ -8,9 +8,10 @@ import sys
 
 import numpy as np
 
+from ligduo.search import CODE_MAX
+
 FIGURE   = re.compile(r"^offset_mv = (\S+)$", re.M)
 LSB_MV   = 0.45
-CODE_MAX = 31
 
 
 def offsets(folder):
