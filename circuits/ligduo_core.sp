@@ -8,7 +8,7 @@
 * Followers
 * --------------------------------------------------------------------------
 
-* eight units a phase, 0.375 mA each, so the follower Vbe match is 1/sqrt(8) of a unit
+* eight units a phase, 0.61 mA each at typical, so the follower Vbe match is 1/sqrt(8) of a unit
 xqfp1    vcc    inp    ep     vss  npn13G2  Nx=1
 xqfp2    vcc    inp    ep     vss  npn13G2  Nx=1
 xqfp3    vcc    inp    ep     vss  npn13G2  Nx=1
@@ -27,11 +27,13 @@ xqfn6    vcc    inn    en     vss  npn13G2  Nx=1
 xqfn7    vcc    inn    en     vss  npn13G2  Nx=1
 xqfn8    vcc    inn    en     vss  npn13G2  Nx=1
 
-* follower sinks, 2 mA a phase
-* plain resistors, because an npn13G2 sink under E would pass 1.5 V Vce at
-* fast hot and a resistor pair matches better than a transistor pair
-xrsfp   ep     vss    vss    rppd          w=2u    l=4.55u
-xrsfn   en     vss    vss    rppd          w=2u    l=4.55u
+* follower sinks, 3.9 mA a phase at typical and 4.8 mA at fast hot
+* Plain resistors, because an npn13G2 sink under E would pass 1.5 V Vce at
+* fast hot and a resistor pair matches better than a transistor pair. 6 um
+* keeps the hot, fast current at 0.8 mA/um against the 1.2 mA/um rating,
+* and 86 um2 spreads 9.5 mW.
+xrsfp   ep     vss    vss    rppd          w=6u    l=14.2u
+xrsfn   en     vss    vss    rppd          w=6u    l=14.2u
 
 * --------------------------------------------------------------------------
 * Level shifts
@@ -53,7 +55,8 @@ xc2n    qn     ln     cap_cmim             w=20u   l=20u
 
 * string sinks, 1 mA a phase in sixteen units, because their match sets Is R2.
 * The emitter resistor is 206 um2, because at 12 um2 it alone gave 2.3 mV of offset.
-* 600 ohm drops 0.6 V, so the sink stays below 1.5 V Vce at fast hot
+* 630 ohm drops 0.6 V, so the sink stays below 1.5 V Vce at fast hot, and
+* 2 um holds 1 mA to half the rppd rating
 xqssp1    cssp   vbn    essp   vss  npn13G2  Nx=1
 xqssp2    cssp   vbn    essp   vss  npn13G2  Nx=1
 xqssp3    cssp   vbn    essp   vss  npn13G2  Nx=1
@@ -71,7 +74,7 @@ xqssp14   cssp   vbn    essp   vss  npn13G2  Nx=1
 xqssp15   cssp   vbn    essp   vss  npn13G2  Nx=1
 xqssp16   cssp   vbn    essp   vss  npn13G2  Nx=1
 xrsspe  essp   vss    vss    rppd          w=16u   l=12.9u
-xrsspc  lp     cssp   vss    rppd          w=1u    l=2.17u
+xrsspc  lp     cssp   vss    rppd          w=2u    l=4.6u
 
 xqssn1    cssn   vbn    essn   vss  npn13G2  Nx=1
 xqssn2    cssn   vbn    essn   vss  npn13G2  Nx=1
@@ -90,13 +93,13 @@ xqssn14   cssn   vbn    essn   vss  npn13G2  Nx=1
 xqssn15   cssn   vbn    essn   vss  npn13G2  Nx=1
 xqssn16   cssn   vbn    essn   vss  npn13G2  Nx=1
 xrssne  essn   vss    vss    rppd          w=16u   l=12.9u
-xrssnc  ln     cssn   vss    rppd          w=1u    l=2.17u
+xrssnc  ln     cssn   vss    rppd          w=2u    l=4.6u
 
 * --------------------------------------------------------------------------
 * Gilbert quad, LO port on the quad taps
 * --------------------------------------------------------------------------
 
-* four units a device at 0.375 mA mean
+* four units a device at 0.5 mA mean
 xq1u1    colp   qp     ea     vss  npn13G2  Nx=1
 xq1u2    colp   qp     ea     vss  npn13G2  Nx=1
 xq1u3    colp   qp     ea     vss  npn13G2  Nx=1
@@ -118,7 +121,7 @@ xq4u4    coln   qp     eb     vss  npn13G2  Nx=1
 * Lower pair, RF port on the lower taps
 * --------------------------------------------------------------------------
 
-* four units a device at 0.75 mA mean, near the fT peak at full swing
+* four units a device at 1 mA mean, 2 mA a unit at full swing, near the fT peak
 xq5u1    ea     lp     et     vss  npn13G2  Nx=1
 xq5u2    ea     lp     et     vss  npn13G2  Nx=1
 xq5u3    ea     lp     et     vss  npn13G2  Nx=1
@@ -139,41 +142,21 @@ xqt3    et     vbn    etl    vss  npn13G2  Nx=1
 xqt4    et     vbn    etl    vss  npn13G2  Nx=1
 xqt5    et     vbn    etl    vss  npn13G2  Nx=1
 xqt6    et     vbn    etl    vss  npn13G2  Nx=1
-xrte    etl    vss    vss    rppd          w=10u   l=0.6u
+xqt7    et     vbn    etl    vss  npn13G2  Nx=1
+xqt8    et     vbn    etl    vss  npn13G2  Nx=1
+xrte    etl    vss    vss    rppd          w=13.3u l=0.6u
 
 * --------------------------------------------------------------------------
 * Loads
 * --------------------------------------------------------------------------
 
-* 6 mA x 110 ohm = 0.66 V keeps the quad below 1.5 V Vce at 3.465 V, -40 C
-xrcm    vcc    cm     vss    rppd          w=10u   l=4.1u
+* 8 mA x 95 ohm = 0.76 V keeps the quad below 1.45 V Vce at 3.465 V, -40 C,
+* with the collector swing of an undamped tank
+xrcm    vcc    cm     vss    rppd          w=14u   l=4.85u
 * 3 ohm at each coil foot gives the trim a DC reading that does not hang on the coil metal
-xrftp   cm     footp  vss    rsil          w=6u    l=1.7u
-xrftn   cm     footn  vss    rsil          w=6u    l=1.7u
+xrftp   cm     footp  vss    rsil          w=14u   l=4.5u
+xrftn   cm     footn  vss    rsil          w=14u   l=4.5u
 * 2 pF holds the foot at RF, so the tank keeps its Q
 xcftp   footp  cm     cap_cmim             w=36u   l=36u
 xcftn   footn  cm     cap_cmim             w=36u   l=36u
-* loads the tank to a Q near 3
-xrpar   colp   coln   vss    rppd          w=2u    l=2.2u
-
-* --------------------------------------------------------------------------
-* Estimated wire loads until the core is drawn
-* --------------------------------------------------------------------------
-
-* 3 fF: 30 um of Metal2 from each follower to its string
-cwep    ep     vss    3f
-cwen    en     vss    3f
-* 4 fF: quad taps run to four quad units and the DAC cascode
-cwqp    qp     vss    4f
-cwqn    qn     vss    4f
-* 2 fF: short lower-tap wires
-cwlp    lp     vss    2f
-cwln    ln     vss    2f
-* 5 fF: collector rails across the quad and on to the coil
-cwcp    colp   vss    5f
-cwcn    coln   vss    5f
-* 3 fF: quad emitter and tail nodes
-cwea    ea     vss    3f
-cweb    eb     vss    3f
-cwet    et     vss    3f
 .ends ligduo_core

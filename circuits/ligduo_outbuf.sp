@@ -8,7 +8,7 @@
 * Pair
 * --------------------------------------------------------------------------
 
-* four units a side, 2 mA a unit when switched
+* four units a side, 2.5 mA a unit when switched, below the 3.5 mA ICMAX
 xqbp1    outp   inp    eb     vss  npn13G2  Nx=1
 xqbp2    outp   inp    eb     vss  npn13G2  Nx=1
 xqbp3    outp   inp    eb     vss  npn13G2  Nx=1
@@ -19,9 +19,10 @@ xqbn3    outn   inn    eb     vss  npn13G2  Nx=1
 xqbn4    outn   inn    eb     vss  npn13G2  Nx=1
 
 * --------------------------------------------------------------------------
-* Tail, 8 mA
+* Tail, 10 mA
 * --------------------------------------------------------------------------
 
+* sinks under a cascode
 xqbt1    ct     vbn    etl    vss  npn13G2  Nx=1
 xqbt2    ct     vbn    etl    vss  npn13G2  Nx=1
 xqbt3    ct     vbn    etl    vss  npn13G2  Nx=1
@@ -30,17 +31,37 @@ xqbt5    ct     vbn    etl    vss  npn13G2  Nx=1
 xqbt6    ct     vbn    etl    vss  npn13G2  Nx=1
 xqbt7    ct     vbn    etl    vss  npn13G2  Nx=1
 xqbt8    ct     vbn    etl    vss  npn13G2  Nx=1
-xrte    etl    vss    vss    rppd          w=20u   l=0.97u
-* 100 ohm holds the tail below 1.5 V Vce at fast hot and 0.45 V Vbc at slow cold
-xrtc    eb     ct     vss    rppd          w=10u   l=3.7u
+xqbt9    ct     vbn    etl    vss  npn13G2  Nx=1
+xqbt10   ct     vbn    etl    vss  npn13G2  Nx=1
+xrte    etl    vss    vss    rppd          w=25u   l=0.97u
+
+* The pair's emitters move with the input common mode, which spans 0.8 V over
+* supply, process and temperature, more than a collector resistor can absorb
+* between saturation at slow cold and 1.5 V Vce at fast hot. The cascode base
+* sits at 0.72 of the input common mode, so each device keeps 0.55 to 1.1 V.
+xqbc1    eb     cascode ct     vss  npn13G2  Nx=1
+xqbc2    eb     cascode ct     vss  npn13G2  Nx=1
+xqbc3    eb     cascode ct     vss  npn13G2  Nx=1
+xqbc4    eb     cascode ct     vss  npn13G2  Nx=1
+xqbc5    eb     cascode ct     vss  npn13G2  Nx=1
+
+* 2.7 kohm from the pair's bases over 6.9 kohm, 0.3 mA; 10.7 kohm across the
+* core tank costs it under 2 %
+xrcsp   inp    cascode vss    rppd          w=1u    l=20.5u
+xrcsn   inn    cascode vss    rppd          w=1u    l=20.5u
+xrcsb   cascode vss    vss    rppd          w=1u    l=26.4u
+* 1 pF holds the base at 2f0
+xccs    cascode vss    cap_cmim             w=26u   l=26u
 
 * --------------------------------------------------------------------------
 * Coil returns
 * --------------------------------------------------------------------------
 
-* 120 ohm a side: 0.48 V load drop, and a DC gain of a few for the trim reading
-xrdcp   vcc    footp  vss    rppd          w=4u    l=1.7u
-xrdcn   vcc    footn  vss    rppd          w=4u    l=1.7u
+* 118 ohm a side: 0.59 V load drop, 0.1 V under the core's load drop, which
+* sets the pair's Vbc, and a DC gain of a few for the trim reading. 10 um
+* keeps 5 mA, and more under drive, well inside the rppd rating.
+xrdcp   vcc    footp  vss    rppd          w=10u   l=4.3u
+xrdcn   vcc    footn  vss    rppd          w=10u   l=4.3u
 * 2 pF holds each coil foot at RF
 xcftp   footp  vss    cap_cmim             w=36u   l=36u
 xcftn   footn  vss    cap_cmim             w=36u   l=36u
