@@ -153,9 +153,10 @@ xrte    etl    vss    vss    rppd          w=13.3u l=0.6u
 * 8 mA x 95 ohm = 0.76 V keeps the quad below 1.45 V Vce at 3.465 V, -40 C,
 * with the collector swing of an undamped tank
 xrcm    vcc    cm     vss    rppd          w=14u   l=4.85u
-* 3 ohm at each coil foot gives the trim a DC reading that does not hang on the coil metal
-xrftp   cm     footp  vss    rsil          w=14u   l=4.5u
-xrftn   cm     footn  vss    rsil          w=14u   l=4.5u
+* 3 ohm at each coil foot gives the trim a DC reading that does not hang on the coil metal.
+* 20 um gives 58 contacts an end, 6.4 mA even at the kit's 0.11 mA a contact.
+xrftp   cm     footp  vss    rsil          w=20u   l=7u
+xrftn   cm     footn  vss    rsil          w=20u   l=7u
 * 2 pF holds the foot at RF, so the tank keeps its Q
 xcftp   footp  cm     cap_cmim             w=36u   l=36u
 xcftn   footn  cm     cap_cmim             w=36u   l=36u

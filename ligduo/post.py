@@ -17,6 +17,10 @@ TRAN_RUNS    = {"76": ("tran_38.raw", 38e9), "81": ("tran_40.raw", 40.5e9)}
 RANGE_RUNS   = ("range_0.raw", "range_plus.raw", "range_minus.raw")
 QUIET_RUNS   = ("quiet_diff.raw", "quiet_common.raw", "quiet_supply.raw")
 QUIET_WINDOW = 0.5e-9
+DC_RUNS      = {"0": "stress_bias_dc_0.raw", "+1": "stress_bias_dc_plus1.raw",
+                "-1": "stress_bias_dc_minus1.raw", "+31": "stress_bias_dc_plus31.raw",
+                "-31": "stress_bias_dc_minus31.raw"}
+NEAR_RATING  = 0.8
 
 
 def _folder():
@@ -123,6 +127,19 @@ def quiet(folder):
 # Device limits at trim codes and with IREF absent
 # --------------------------------------------------------------------------
 
+def density(runs):
+    """Worst load over the trim codes, and each resistor's worst above NEAR_RATING."""
+    per_device = {}
+    for code, loads in runs.items():
+        for load in loads:
+            if load.path not in per_device or load.ratio > per_device[load.path][0].ratio:
+                per_device[load.path] = (load, code)
+    if not per_device:
+        raise ValueError("no resistor loads")
+    ranked = sorted(per_device.values(), key=lambda item: item[0].ratio, reverse=True)
+    return ranked[0], [item for item in ranked if item[0].ratio > NEAR_RATING]
+
+
 def stress(folder):
     devices = _devices(folder)
     biased = sorted(folder.glob("stress_bias_*.raw"))
@@ -131,8 +148,19 @@ def stress(folder):
         raise RawFileError(f"expected 10 biased and 5 unbiased runs, found {len(biased)} and {len(unbiased)}")
     worst_vce = worst(netlist.vce_peak(devices, read_raw(path)) for path in biased)
     worst_lv = worst(netlist.lv_peak(devices, read_raw(path)) for path in biased + unbiased)
-    print(f"worst Vce at {worst_vce[1]}, worst sg13_lv voltage at {worst_lv[1]}")
-    return {"vce_peak_v": worst_vce[0], "lv_peak_v": worst_lv[0]}
+    runs = {code: netlist.resistor_loads(devices, read_raw(folder / name)) for code, name in DC_RUNS.items()}
+    (top, top_code), watched = density(runs)
+    print(f"worst Vce at {worst_vce[1]}, worst sg13_lv voltage at {worst_lv[1]}, "
+          f"worst resistor current against rating at {top.path} (trim code {top_code})")
+
+    # resistors near their rating
+    print(f"kit resistors above {NEAR_RATING:g} of their rating, each at its worst trim code:")
+    for load, code in watched:
+        print(f"  {load.path:<24} {load.kind:<6} w {load.width * 1e6:6.2f} um  "
+              f"{load.current * 1e3:7.3f} mA  {load.ratio:5.2f} of rating  code {code}")
+    if not watched:
+        print("  none")
+    return {"vce_peak_v": worst_vce[0], "lv_peak_v": worst_lv[0], "res_density": top.ratio}
 
 
 BENCHES = {"tran": tran, "trim_range": trim_range, "quiet": quiet, "stress": stress}

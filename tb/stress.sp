@@ -1,6 +1,6 @@
 Ligduo device limits at trim codes 0, 1 and 31 of each sign, and without IREF
 * ==========================================================================
-* stress.sp   device voltages across trim codes and bias loss
+* stress.sp   device voltages and resistor currents across trim codes
 * ==========================================================================
 
 .include macro.inc
@@ -23,6 +23,10 @@ rsrcn   srcn   inn    50
 
 .control
 set filetype = binary
+
+* Add no save line, because the op runs must keep every vector. The
+* resistor current-density figure reads each kit resistor's branch currents
+* from them.
 
 * biased, DC and with drive
 alter vsign dc=0
