@@ -8,8 +8,8 @@ Design review
 The plan was reviewed before design work by reviewers who had not written
 it. They worked concrete cases through it by hand and reported only faults
 that they could show. A second reading of the plan and the specification
-added three cases (D1 to D3). Every fault below has its fix in the first
-cut, and the last column names the test or run that covers it.
+added three cases (D1 to D3). Every fault below has its fix in the
+circuits, and the last column names the test or run that covers it.
 
 1. Faults and fixes
 -------------------
@@ -55,8 +55,9 @@ The table lists each failing case, its severity, the fix and its cover.
      - The output reading moves 15 to 60 uV per LSB, below what a tester
        resolves, because the buffer coils short its DC gain.
      - medium
-     - The buffer coils return through 120 ohm a side with a cap_cmim at
-       each coil foot, which gives the buffer a DC gain of a few.
+     - The buffer coils return through about 120 ohm a side (118 ohm
+       now) with a cap_cmim at each coil foot, which gives the buffer a DC
+       gain of a few.
      - trim bench, trim_step row (at least 100 uV per LSB at 27 C).
    * - R5
      - The offset budget took Vbe mismatch as VT times the area draw. The
@@ -72,8 +73,10 @@ The table lists each failing case, its severity, the fix and its cover.
      - A 12 mA buffer swings 0.31 V a side and reaches 1.45 V Vce at slow
        cold and 3.465 V.
      - medium
-     - The buffer tail is 8 mA and the headroom budget counts the
-       switched swing.
+     - The buffer tail was cut to 8 mA and the headroom budget counts the
+       switched swing. V2 later raised it to 10 mA, with both load drops
+       moved down and a tail cascode, and the vce_peak row holds the
+       swing at every corner.
      - vce_peak row, stress_vce row.
    * - R7
      - The core tank cannot be 150 ohm a side at a loaded Q of 2 to 3 with
@@ -110,7 +113,57 @@ The table lists each failing case, its severity, the fix and its cover.
        step, and reads OUTP, OUTN and their difference.
      - stable row.
 
-2. Checked and found sound
+2. Review of the first cut
+--------------------------
+
+The landed first cut was then read as netlists, operating points and
+waveforms, and its transient was run at the hot, slow crossings of the
+supply and temperature ranges. The table lists its three findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The follower sinks (rppd, w = 2 um) carried 3.9 mA at tt, 1.95 mA
+       per um against the rppd rating of 1.2 mA/um, and 9.5 mW each in
+       9 um2. Their comments claimed 2 mA a phase and 0.375 mA a follower
+       unit. The string-sink collector resistors and the buffer coil
+       returns sat near the rating too.
+     - high
+     - The follower sinks are 6 um wide (0.65 of rating at fast hot), the
+       string-sink collector resistors 2 um, the coil-foot rsil 20 um and
+       the buffer coil returns 10 um. Every sizing comment was rewritten to
+       the operating point.
+     - Own row res_density (at most 1), the largest current per um of
+       width against the rating over every kit resistor, from the stress
+       bench's biased DC runs at 3.465 V, -40 and 105 C.
+   * - V2
+     - At ss, 105 C, 3.135 V the gain was -2.84 dB at 81 GHz with wcs
+       passives and -5.08 dB with bcs passives, and the buffer tail
+       reached 1.53 V Vce at 3.465 V. The first three corners never
+       reached ss hot.
+     - high
+     - Corners slow_hot and slow_hot_fastpassives join the locked
+       corners. The core tank loses its damping resistor and the core runs
+       8 mA, the buffer 10 mA with a tail cascode that follows the input
+       common mode, and both load drops move down by 0.1 V.
+     - gain_76, gain_81 and vce_peak at the five corners.
+   * - V3
+     - On a fresh clone with an empty HOME, ``make`` and ``make test``
+       stopped because nothing installed scipy outside the CI script.
+     - medium
+     - The Makefile builds its own venv from requirements.txt on first use
+       and puts its bin first on PATH for every Python step and every
+       signoff post.
+     - .ci/run runs ``make`` once before ``make test`` on its clean clone.
+
+3. Checked and found sound
 --------------------------
 
 The reviewers also worked through the sign of the trim and its injection

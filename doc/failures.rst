@@ -92,3 +92,47 @@ An off bit leaves its unit sink only 0.24 V at ss, 3.135 V, -40 C. The unit
 sinks therefore run near weak inversion with about 0.1 V of degeneration,
 which puts the IPTAT pin at 0.40 V instead of the 0.7 V first planned, and
 the DAC draws up to 0.50 mA at 105 C because every unit is PTAT.
+
+10. Follower sinks past the rppd rating
+---------------------------------------
+
+The follower sinks were rppd 2 um wide and carried 3.9 mA at tt and 4.7 mA
+at fast hot, 1.95 mA per um against the rating of 1.2 mA/um, while their
+comments claimed 2 mA a phase. The string-sink collector resistors (1 um,
+1 mA) and the buffer coil returns (4 um, 3.9 mA) sat at 0.8 to 0.85 of the
+rating. The sinks are now 6 um wide, the string-sink collector resistors 2
+um and the coil returns 10 um. The stress bench gave 0.65 of rating as the
+worst resistor at fast_hot, 3.465 V, 105 C (the follower sink).
+
+11. Gain lost at the slow, hot corner
+-------------------------------------
+
+At ss, 105 C, 3.135 V with bcs resistors and capacitors the gain was -4.43
+dB at 76 GHz and -5.08 dB at 81 GHz. The core's 2f0 swing fell from 155 mV
+at tt to 82 mV and the buffer's gain from 2.1 to 1.7. Single changes at that
+corner gave +1.45 dB for a damping resistor twice as large, +1.0 dB for 8 mA
+in the core, +0.5 dB for 10 mA in the buffer, and nothing for a smaller core
+coil, so the tank was loaded rather than detuned. The damping resistor was
+removed, the core runs 8 mA and the buffer 10 mA, which gave +0.6 and -0.6 dB
+at that corner and 5.6 and 6.3 dB at tt. The figures come from scratch runs
+of the tran bench, 38 and 40.5 GHz at -5 dBm, outside CI.
+
+12. Quad Vce with the undamped tank
+-----------------------------------
+
+With the damping resistor gone the core's collectors swung 0.18 V a side
+at -40 C, 3.465 V, and the quad reached 1.52 V Vce with bcs resistors,
+because the 0.66 V load drop shrinks with them while two Vbe at -40 C set
+the quad emitters. Both load drops moved down by 0.1 V (core 0.76 V, buffer
+0.59 V), which keeps the buffer's Vbc and Vce where they were and brought
+the quad to 1.43 V.
+
+13. Buffer tail saturated at slow cold
+--------------------------------------
+
+At 10 mA the buffer tail's 100 ohm collector resistor dropped 1.1 V and left
+the tail at 0.6 V forward Vbc at ss, 3.135 V, -40 C, while the same resistor
+held it only just below 1.5 V Vce at fast hot. The pair's emitters follow
+the core's common mode, which spans 0.8 V over the corners. The resistor
+was replaced by an npn13G2 cascode whose base sits at 0.72 of the input
+common mode, so both devices keep 0.55 to 1.1 V Vce at every corner.
