@@ -38,7 +38,7 @@ xrte    etl    vss    vss    rppd          w=25u   l=0.97u
 * The pair's emitters move with the input common mode, which spans 0.8 V over
 * supply, process and temperature, more than a collector resistor can absorb
 * between saturation at slow cold and 1.5 V Vce at fast hot. The cascode base
-* sits at 0.72 of the input common mode, so each device keeps 0.55 to 1.1 V.
+* sits at 0.72 of the input common mode, so each device keeps 0.5 to 1.12 V.
 xqbc1    eb     cascode ct     vss  npn13G2  Nx=1
 xqbc2    eb     cascode ct     vss  npn13G2  Nx=1
 xqbc3    eb     cascode ct     vss  npn13G2  Nx=1

@@ -135,4 +135,5 @@ the tail at 0.6 V forward Vbc at ss, 3.135 V, -40 C, while the same resistor
 held it only just below 1.5 V Vce at fast hot. The pair's emitters follow
 the core's common mode, which spans 0.8 V over the corners. The resistor
 was replaced by an npn13G2 cascode whose base sits at 0.72 of the input
-common mode, so both devices keep 0.55 to 1.1 V Vce at every corner.
+common mode. Over the five corners the tail then keeps 0.51 to 1.12 V
+Vce and the cascode 0.71 to 0.96 V.
