@@ -47,9 +47,11 @@ xr1n    en     qn     vss    rppd          w=10u   l=0.9u
 * mismatch near 0.5 mV of offset.
 xr2p    qp     lp     vss    rppd          w=8u    l=16.6u
 xr2n    qn     ln     vss    rppd          w=8u    l=16.6u
-* bypass so the lower pair sees nearly the quad drive (600 fF against about 100 fF)
-xc1p    ep     qp     cap_cmim             w=10u   l=10u
-xc1n    en     qn     cap_cmim             w=10u   l=10u
+* 1.35 pF across R1 (3 ohm at 40 GHz), because the quad bases and their wiring
+* would otherwise take a third of the drive off the quad tap
+xc1p    ep     qp     cap_cmim             w=30u   l=30u
+xc1n    en     qn     cap_cmim             w=30u   l=30u
+* 600 fF across R2, so the lower pair sees nearly the quad drive
 xc2p    qp     lp     cap_cmim             w=20u   l=20u
 xc2n    qn     ln     cap_cmim             w=20u   l=20u
 
@@ -150,9 +152,9 @@ xrte    etl    vss    vss    rppd          w=13.3u l=0.6u
 * Loads
 * --------------------------------------------------------------------------
 
-* 8 mA x 95 ohm = 0.76 V keeps the quad below 1.45 V Vce at 3.465 V, -40 C,
+* 8 mA x 101 ohm = 0.81 V keeps the quad below 1.45 V Vce at 3.465 V, -40 C,
 * with the collector swing of an undamped tank
-xrcm    vcc    cm     vss    rppd          w=14u   l=4.85u
+xrcm    vcc    cm     vss    rppd          w=14u   l=5.2u
 * 3 ohm at each coil foot gives the trim a DC reading that does not hang on the coil metal.
 * 20 um gives 58 contacts an end, 6.4 mA even at the kit's 0.11 mA a contact.
 xrftp   cm     footp  vss    rsil          w=20u   l=7u

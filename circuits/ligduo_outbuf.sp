@@ -57,11 +57,12 @@ xccs    cascode vss    cap_cmim             w=26u   l=26u
 * Coil returns
 * --------------------------------------------------------------------------
 
-* 118 ohm a side: 0.59 V load drop, 0.1 V under the core's load drop, which
-* sets the pair's Vbc, and a DC gain of a few for the trim reading. 10 um
-* keeps 5 mA, and more under drive, well inside the rppd rating.
-xrdcp   vcc    footp  vss    rppd          w=10u   l=4.3u
-xrdcn   vcc    footn  vss    rppd          w=10u   l=4.3u
+* 137 ohm a side: 0.69 V load drop, 0.12 V under the core's load drop, which
+* trades 0.05 V of the pair's Vbc margin for Vce at cold, and a DC gain of a
+* few for the trim reading. 10 um keeps 5 mA, and more under drive, well
+* inside the rppd rating.
+xrdcp   vcc    footp  vss    rppd          w=10u   l=5.0u
+xrdcn   vcc    footn  vss    rppd          w=10u   l=5.0u
 * 2 pF holds each coil foot at RF
 xcftp   footp  vss    cap_cmim             w=36u   l=36u
 xcftn   footn  vss    cap_cmim             w=36u   l=36u

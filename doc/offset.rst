@@ -6,37 +6,54 @@ Offset before trim
 ==================
 
 The offset of Ligduo is the input-referred shift of the vertex of its DC
-transfer parabola at trim code 0. It was measured over 50 mismatch seeds at
-tt, 27 C and 3.3 V by ``make offset-mc``, which runs the trim_range bench
-with 50 samples and summarises the vertices with ``python3 -m
-ligduo.offset``. The figures below are from that run on the circuits of this
-commit.
+transfer parabola at trim code 0. ``make offset-mc`` runs the trim_range
+bench over 50 mismatch seeds with the process of CORNER (tt unless given),
+moved to 27 C and 3.3 V where the production trim runs, and summarises the
+vertices with ``python3 -m ligduo.offset``. The figures below come from
+that run on the schematic.
 
 1. Result
 ---------
 
-The 50-seed run gave the following figures.
+A seed counts as covered when its trim range, measured from its own
+untrimmed vertex and taken on the smaller sign, is at least the size of its
+offset. The three processes gave the following figures.
 
-=====================================  ===========
-Figure                                 Value
-=====================================  ===========
-Seeds                                  50
-Mean offset                            0.38 mV
-Offset sigma                           4.30 mV
-Worst seed                             10.54 mV
-Trim range at tt, code +31 and -31     14.5 to 14.9 mV
-=====================================  ===========
+=====================================  ===============  ===============  ===============
+Figure                                 tt               slow_cold        fast_hot
+=====================================  ===============  ===============  ===============
+MOS, HBT, resistors and capacitors     tt               ss, wcs          ff, bcs
+Seeds                                  50               50               50
+Mean offset                            0.37 mV          0.33 mV          0.39 mV
+Offset sigma                           4.59 mV          5.17 mV          4.08 mV
+Worst seed (seed 36)                   10.91 mV         11.80 mV         9.97 mV
+Trim range, smaller sign               14.5 to 14.9 mV  15.7 to 16.1 mV  13.3 to 13.7 mV
+Seeds covered                          50 of 50         50 of 50         50 of 50
+=====================================  ===============  ===============  ===============
 
-The sigma is above the 3 mV budget of the offset table. The offset_sigma
-goal of signoff/ligduo.toml (a stretch row, 10 samples in CI) therefore
-reads as missed, and the budget stands in signoff/pending.
+Every seed is covered at all three processes, and the worst seed's own
+range is 35% above its offset at each. The sigma is above the 3 mV budget
+of the offset table at every process. The offset_sigma goal of
+signoff/ligduo.toml (a stretch row, 10 samples in CI) therefore reads as
+missed, and the budget stands in signoff/pending.
+
+The core is not drawn yet, so the target stops at its layout prerequisite.
+The figures were made with its two commands given directly, shown here for
+the slow process.
+
+.. code-block:: sh
+
+   signoff sim -j 2 signoff/ligduo.toml trim_range --corner slow_cold --samples 50 --at temp=27 --at vdd=3.3 --out build/offset-mc/slow_cold
+   python3 -m ligduo.offset build/offset-mc/slow_cold
 
 2. Contributors
 ---------------
 
 Each group below was given its own mismatch with every other device held at
 its nominal value (mm_ok = 0), over seeds 21 to 50 of a DC sweep at code 0.
-These runs were made outside CI from a scratch copy of the offset testbench.
+These runs were made outside CI from a scratch copy of the offset testbench,
+before the follower, quad and lower-pair currents were raised, and were not
+repeated on the present circuit.
 
 =========================================  ==========
 Devices with mismatch                      Sigma
@@ -61,7 +78,8 @@ the quad and the string sinks.
 Sign and five bits are fixed, and the LSB stays at 0.45 mV input-referred,
 so a larger sigma is never met with a coarser LSB. R1 stays at 27 ohm and
 the DAC unit at 1.2 x IPTAT, which gives 0.47 mV a step and a range of 14.5
-mV at tt. That range is 38% above the worst of the 50 seeds, which keeps
-the 25% margin that the trim needs. The sigma itself is to be brought to 3
-mV with more npn13G2 units in the followers and the lower pair, which is
-left to the work on corners and mismatch.
+mV at tt. The worst seed's range is 35% above its offset at tt and at the
+slow and fast processes, which keeps the 25% margin that the trim needs.
+The sigma itself is to be brought to 3 mV with more npn13G2 units in the
+followers and the lower pair, which is left to the work on corners and
+mismatch.
