@@ -4,7 +4,6 @@
 
 CONFIGS := signoff/ligduo.toml signoff/ligduo_core.toml
 CONFIG  := signoff/ligduo.toml
-CORE    := signoff/ligduo_core.toml
 BENCH   ?= tran
 CORNER  ?= tt
 SAMPLES ?= 50
@@ -24,11 +23,10 @@ STAMP   := $(VENV)/.requirements
 export PATH := $(VENV)/bin:$(PATH)
 
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
-LAYOUT_PY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: typical test pytest signoff sim layout layout-png offset-mc plots crossings clean
 
-typical: $(STAMP)
+typical: $(STAMP) layout
 	signoff sim $(CONFIG) tran --corner tt --out build/typical
 	grep "output tones" build/typical/spec/tran/tt/post.log
 

@@ -18,16 +18,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Production conditions
 # --------------------------------------------------------------------------
 
-TRIM_VDD     = 3.3
-TRIM_TEMP    = 27.0
-FORCE_V      = 0.026
-PIN_HIGH_V   = 1.2
-PIN_DBM      = -5.0
-INPUTS_HZ    = {"76": 38e9, "81": 40.5e9}
-PERIODS      = 16
-SETTLE_S     = 0.6e-9
-STEP_S       = 0.25e-12
-DRAW_TOL_V   = 1e-6
+TRIM_VDD         = 3.3
+TRIM_TEMP        = 27.0
+FORCE_V          = 0.026
+PIN_HIGH_V       = 1.2
+PIN_DBM          = -5.0
+INPUTS_HZ        = {"76": 38e9, "81": 40.5e9}
+PERIODS          = 16
+SETTLE_S         = 0.6e-9
+STEP_S           = 0.25e-12
+DRAW_TOL_V       = 1e-6
+RESIDUAL_SPANS_V = (1e-3, 20e-3)
+RESIDUAL_STEPS   = 2
 
 # A positive code pulls the INP phase down and moves the vertex toward
 # positive input. The output parabola opens upward, so a positive code
@@ -102,13 +104,21 @@ class TrimBench:
 
     def residual(self, code):
         """Input shift at which the readings at +26 and -26 mV match."""
-        for span, step in ((1e-3, 0.1e-3), (20e-3, 1e-3)):
-            shifts = np.arange(-span, span + step / 2, step)
-            values = np.array([self.difference(code, shift) for shift in shifts])
+        # The difference is linear in the shift for a parabolic transfer, so
+        # three readings bracket the match and each interpolated reading
+        # joins the set for the next interpolation.
+        for span in RESIDUAL_SPANS_V:
+            readings = {shift: self.difference(code, shift) for shift in (-span, 0.0, span)}
             try:
-                return vertex.zero_crossing(shifts, values)
+                estimate = vertex.zero_crossing(list(readings), list(readings.values()))
             except ValueError:
                 continue
+            for _ in range(RESIDUAL_STEPS):
+                if estimate in readings:
+                    break
+                readings[estimate] = self.difference(code, estimate)
+                estimate = vertex.zero_crossing(list(readings), list(readings.values()))
+            return estimate
         raise RuntimeError("the readings never match within 20 mV of shift")
 
     def transient(self, input_hz):
