@@ -152,7 +152,8 @@ supply and temperature ranges. The table lists its three findings.
      - Corners slow_hot and slow_hot_fastpassives join the locked
        corners. The core tank loses its damping resistor and the core runs
        8 mA, the buffer 10 mA with a tail cascode that follows the input
-       common mode, and both load drops move down by 0.1 V.
+       common mode, the load drops grow (core 0.81 V, buffer 0.69 V), and
+       C1 grows to 1.35 pF. The coils were retuned on the extracted core.
      - gain_76, gain_81 and vce_peak at the five corners.
    * - V3
      - On a fresh clone with an empty HOME, ``make`` and ``make test``

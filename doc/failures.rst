@@ -137,3 +137,32 @@ the core's common mode, which spans 0.8 V over the corners. The resistor
 was replaced by an npn13G2 cascode whose base sits at 0.72 of the input
 common mode. Over the five corners the tail then keeps 0.51 to 1.12 V
 Vce and the cascode 0.71 to 0.96 V.
+
+14. Gain lost to the first drawing of the core
+----------------------------------------------
+
+The first drawing of the core ran every net on full-height Metal4 columns
+at the sides of the block. Its extraction put 25 fF a side on the quad
+collectors, 67 fF on the quad taps and 50 fF on the quad emitters, and the
+gain fell by 3.6 to 8.6 dB against the schematic, to -7.4 and -10.1 dB at
+slow_hot_fastpassives. A smaller core coil won back only 1.6 dB, because the
+extra collector capacitance lowers the tank's impedance and not only its
+frequency. Three changes restored the gain. C1 grew from 150 fF to 1.35 pF,
+because 150 fF against 27 ohm left the quad taps a third short of the
+follower's drive at 40 GHz. The core was drawn again with the quad above
+the lower pair and the level shifts under them, which brought the wiring to
+15, 39 and 19 fF. The coils were retuned on the extraction to 50 and 115 pH.
+The figures come from transients of the tran bench outside CI, with the
+core extracted and the other blocks as schematics.
+
+15. Operating point lost with the core extracted
+------------------------------------------------
+
+In the sign-off run with the second drawing of the core, the first
+operating point of the trim search at slow_hot_fastpassives, seed 10 (27 C,
+3.3 V, code 0) failed in gmin stepping, source stepping and the transient
+ramp alike, with singular-matrix warnings at inner nodes of quad units. The
+same seed had converged on the first drawing. One Tohm from every node to
+ground (option rshunt) lets it converge and moves the reading by 7 nV. The
+option is set for every simulation of signoff/ligduo.toml, and a rerun of
+that corner's ten trim samples converged in each.
