@@ -163,6 +163,10 @@ operating point of the trim search at slow_hot_fastpassives, seed 10 (27 C,
 3.3 V, code 0) failed in gmin stepping, source stepping and the transient
 ramp alike, with singular-matrix warnings at inner nodes of quad units. The
 same seed had converged on the first drawing. One Tohm from every node to
-ground (option rshunt) lets it converge and moves the reading by 7 nV. The
-option is set for every simulation of signoff/ligduo.toml, and a rerun of
-that corner's ten trim samples converged in each.
+ground (option rshunt) let it converge and moved the reading by 7 nV, and a
+rerun of that corner's ten trim samples converged in each. The 50-seed
+offset run at tt then lost seed 16 the same way, with singular-matrix
+warnings at the inner nodes of a dummy unit, whose four terminals all sit on
+vss, so rshunt cannot reach them. A gmin of 1e-10 S across every junction
+let that seed converge too. Both options are set for every simulation of
+signoff/ligduo.toml and signoff/ligduo_core.toml.
