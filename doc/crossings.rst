@@ -55,70 +55,72 @@ and residual rows need ten mismatch samples a corner.
 3. Running
 ----------
 
-``make crossings`` runs ``signoff run -j 2 runs/crossings.toml``. Until the
-core is drawn the target stops at its layout prerequisite, so the command is
-given directly. The run takes about 26 minutes on two cores and leaves
-report.json, spec/table.md, spec/values.csv and a folder for each run in
-build/signoff/crossings. Its last line is SIGNOFF FAIL while any row is
-missed, and the run recorded here ended in SIGNOFF PASS. That pass signs
-nothing off, because this is not the sign-off configuration and every
-figure is from the schematic. The configuration includes no locked limits,
-which signoff's lock check passes with a note that its limits are its own.
+``make crossings`` runs ``signoff run -j 2 runs/crossings.toml`` and
+builds the drawn core first. The run recorded here took 33 minutes on two
+cores, while other runs shared the machine, and left report.json,
+spec/table.md, spec/values.csv and a folder for each run in
+build/signoff/crossings. It ended in SIGNOFF PASS. That pass signs nothing
+off, because this is not the sign-off configuration. The configuration
+includes no locked limits, which signoff's lock check passes with a note
+that its limits are its own.
 
-The circuit is still being changed at the hot slow corners, so the tables
-in section 4 are to be filled again from a fresh run of the same command.
+The figures below come from that run, on the circuits and core layout of
+the commit that carries this document. runs/crossings.toml does not set the
+rshunt option of signoff/ligduo.toml, and every run converged without it.
+The core is simulated from its extraction, the other blocks from their
+schematics with estimated wire loads.
 
 4. Results
 ----------
 
 The rows at each crossing's own supply and temperature gave the following
-figures. Every figure comes from the schematic with estimated wire loads,
-and every one meets its limit.
+figures, and every one meets its limit.
 
-========================  ============  ============  ==========  ==========  =========  =========
+========================  ============  ============  ==========  ==========  =========  ==============
 Crossing                  gain_76       gain_81       doubles     trim_range  stable     Source
-========================  ============  ============  ==========  ==========  =========  =========
+========================  ============  ============  ==========  ==========  =========  ==============
 Limit                     at least -3   at least -3   at least 0  at least 6  at most 1
 Unit                      dB            dB            dB          mV          mV
-slow_cold                 6.20          6.64          20.83       11.87       0.030      schematic
-fast_hot_lowsupply        4.11          5.00          20.70       17.50       0.005      schematic
-fast_cold_slowpassives    6.77          7.48          17.34       11.46       0.051      schematic
-fast_hot_slowpassives     5.49          6.30          19.63       20.04       0.046      schematic
-slow_cold_fastpassives    5.05          5.45          21.88       10.45       0.011      schematic
-slow_hot_fastpassives     0.47          -0.36         33.83       17.97       0.006      schematic
-========================  ============  ============  ==========  ==========  =========  =========
+slow_cold                 7.22          6.81          19.91       11.86       0.106      extracted core
+fast_hot_lowsupply        5.34          6.04          19.22       17.49       0.019      extracted core
+fast_cold_slowpassives    7.62          8.39          16.82       11.46       0.070      extracted core
+fast_hot_slowpassives     6.59          7.21          18.62       20.03       0.077      extracted core
+slow_cold_fastpassives    6.19          5.97          20.19       10.45       0.014      extracted core
+slow_hot_fastpassives     2.14          0.49          31.94       17.96       0.011      extracted core
+========================  ============  ============  ==========  ==========  =========  ==============
 
 The breakdown rows run at 3.465 V and at both temperature ends with each
 crossing's process, and gave the figures below. Two crossings that differ
 only in temperature therefore repeat the same runs.
 
-========================  ======  ============  ============  ============  =========
+========================  ======  ============  ============  ============  ==============
 Crossing                  Temp    vce_peak      stress_vce    stress_lv     Source
-========================  ======  ============  ============  ============  =========
+========================  ======  ============  ============  ============  ==============
 Limit                             at most 1.5   at most 1.5   at most 1.32
 Unit                              V             V             V
-slow_cold                 -40 C   1.431         1.420         1.212         schematic
-slow_cold                 105 C   1.207         1.207         1.208         schematic
-fast_hot_lowsupply        -40 C   1.397         1.387         1.212         schematic
-fast_hot_lowsupply        105 C   1.419         1.419         1.210         schematic
-fast_cold_slowpassives    -40 C   1.495         1.481         1.211         schematic
-fast_cold_slowpassives    105 C   1.306         1.307         1.209         schematic
-fast_hot_slowpassives     -40 C   1.495         1.481         1.211         schematic
-fast_hot_slowpassives     105 C   1.306         1.307         1.209         schematic
-slow_cold_fastpassives    -40 C   1.423         1.411         1.212         schematic
-slow_cold_fastpassives    105 C   1.349         1.349         1.209         schematic
-slow_hot_fastpassives     -40 C   1.423         1.411         1.212         schematic
-slow_hot_fastpassives     105 C   1.349         1.349         1.209         schematic
-========================  ======  ============  ============  ============  =========
+slow_cold                 -40 C   1.423         1.427         1.212         extracted core
+slow_cold                 105 C   1.177         1.184         1.208         extracted core
+fast_hot_lowsupply        -40 C   1.396         1.346         1.212         extracted core
+fast_hot_lowsupply        105 C   1.421         1.421         1.210         extracted core
+fast_cold_slowpassives    -40 C   1.433         1.433         1.211         extracted core
+fast_cold_slowpassives    105 C   1.310         1.309         1.209         extracted core
+fast_hot_slowpassives     -40 C   1.433         1.433         1.211         extracted core
+fast_hot_slowpassives     105 C   1.310         1.309         1.209         extracted core
+slow_cold_fastpassives    -40 C   1.394         1.402         1.212         extracted core
+slow_cold_fastpassives    105 C   1.351         1.349         1.209         extracted core
+slow_hot_fastpassives     -40 C   1.394         1.402         1.212         extracted core
+slow_hot_fastpassives     105 C   1.351         1.349         1.209         extracted core
+========================  ======  ============  ============  ============  ==============
 
 5. Thin margins
 ---------------
 
-No block stops working and no row is missed at the crossings. The thinnest
-margin is the peak Vce of the output buffer pair (xdut.xbuf.xqbn1), 1.495 V
-with signal against 1.5 V, with ff MOS, bcs HBTs and wcs passives at -40 C
-and 3.465 V. No locked corner holds that combination. The gain at
-slow_hot_fastpassives (0.47 dB at 76 GHz, -0.36 dB at 81 GHz) is the lowest,
-and that crossing is also a locked corner. The tone margin is least at
-fast_cold_slowpassives (17.34 dB) and the trim range at
-slow_cold_fastpassives (10.45 mV).
+No block stops working and no row is missed at the crossings. The highest
+peak Vce is that of the output buffer pair (xdut.xbuf.xqbn1), 1.433 V with
+signal, with ff MOS, bcs HBTs and wcs passives at -40 C and 3.465 V, which
+no locked corner holds. An earlier run of the same configuration, on the
+circuit before the load drops moved down and with the core as a
+schematic, gave 1.495 V there. The gain at slow_hot_fastpassives (2.14 dB at
+76 GHz, 0.49 dB at 81 GHz) is the lowest, and that crossing is also a
+locked corner. The tone margin is least at fast_cold_slowpassives (16.82
+dB) and the trim range at slow_cold_fastpassives (10.45 mV).

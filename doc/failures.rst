@@ -169,4 +169,7 @@ offset run at tt then lost seed 16 the same way, with singular-matrix
 warnings at the inner nodes of a dummy unit, whose four terminals all sit on
 vss, so rshunt cannot reach them. A gmin of 1e-10 S across every junction
 let that seed converge too. Both options are set for every simulation of
-signoff/ligduo.toml and signoff/ligduo_core.toml.
+signoff/ligduo.toml and signoff/ligduo_core.toml. Two seeds of the fast process
+at 27 C (27 and 47 of the offset run) still fail at the dummy units, also
+with a gmin of 1e-8 S. They are listed in signoff/pending, because the
+dummies need a tie that gives their inner nodes a DC path.

@@ -10,7 +10,9 @@ transfer parabola at trim code 0. ``make offset-mc`` runs the trim_range
 bench over 50 mismatch seeds with the process of CORNER (tt unless given),
 moved to 27 C and 3.3 V where the production trim runs, and summarises the
 vertices with ``python3 -m ligduo.offset``. The figures below come from
-that run on the schematic.
+``make offset-mc CORNER=tt``, ``CORNER=slow_cold`` and ``CORNER=fast_hot``
+on the circuits of this commit, with the core extracted from its layout and
+the other blocks as schematics.
 
 1. Result
 ---------
@@ -23,28 +25,30 @@ offset. The three processes gave the following figures.
 Figure                                 tt               slow_cold        fast_hot
 =====================================  ===============  ===============  ===============
 MOS, HBT, resistors and capacitors     tt               ss, wcs          ff, bcs
-Seeds                                  50               50               50
-Mean offset                            0.37 mV          0.33 mV          0.39 mV
-Offset sigma                           4.59 mV          5.17 mV          4.08 mV
-Worst seed (seed 36)                   10.91 mV         11.80 mV         9.97 mV
-Trim range, smaller sign               14.5 to 14.9 mV  15.7 to 16.1 mV  13.3 to 13.7 mV
-Seeds covered                          50 of 50         50 of 50         50 of 50
+Seeds that converged                   50 of 50         50 of 50         48 of 50
+Mean offset                            -0.16 mV         -0.29 mV         0.08 mV
+Offset sigma                           4.16 mV          4.73 mV          3.66 mV
+Worst seed (seed 22)                   8.36 mV          10.07 mV         6.92 mV
+Worst seed's own range                 14.87 mV         16.03 mV         13.66 mV
+Trim range, smaller sign               14.5 to 15.0 mV  15.6 to 16.2 mV  13.3 to 13.8 mV
+Seeds covered                          50 of 50         50 of 50         48 of 48
 =====================================  ===============  ===============  ===============
 
-Every seed is covered at all three processes, and the worst seed's own
-range is 35% above its offset at each. The sigma is above the 3 mV budget
-of the offset table at every process. The offset_sigma goal of
-signoff/ligduo.toml (a stretch row, 10 samples in CI) therefore reads as
-missed, and the budget stands in signoff/pending.
+Every seed that converged is covered at all three processes. The worst
+seed's own range is 78% above its offset at tt, 59% on the slow and 97% on
+the fast process. The sigma is above the 3 mV budget of the offset table at
+every process, so the offset_sigma goal of signoff/ligduo.toml (a stretch
+row, 10 samples in CI) reads as missed, and the budget stands in
+signoff/pending.
 
-The core is not drawn yet, so the target stops at its layout prerequisite.
-The figures were made with its two commands given directly, shown here for
-the slow process.
-
-.. code-block:: sh
-
-   signoff sim -j 2 signoff/ligduo.toml trim_range --corner slow_cold --samples 50 --at temp=27 --at vdd=3.3 --out build/offset-mc/slow_cold
-   python3 -m ligduo.offset build/offset-mc/slow_cold
+Seeds 27 and 47 of the fast process did not converge. The operating point
+at the first point of the DC sweep failed in every method, with singular
+matrix warnings at the inner nodes of the core's dummy units, whose four
+terminals all sit on vss. The rshunt and gmin options of
+signoff/ligduo.toml did not help them, nor did a gmin of 1e-9 or 1e-8 S in
+a scratch rerun. ``make offset-mc CORNER=fast_hot`` stops when signoff
+reports those failed runs, so its summary was run by hand on the 48 seeds
+that converged (``python3 -m ligduo.offset build/offset-mc/fast_hot``).
 
 2. Contributors
 ---------------
@@ -78,8 +82,9 @@ the quad and the string sinks.
 Sign and five bits are fixed, and the LSB stays at 0.45 mV input-referred,
 so a larger sigma is never met with a coarser LSB. R1 stays at 27 ohm and
 the DAC unit at 1.2 x IPTAT, which gives 0.47 mV a step and a range of 14.5
-mV at tt. The worst seed's range is 35% above its offset at tt and at the
-slow and fast processes, which keeps the 25% margin that the trim needs.
-The sigma itself is to be brought to 3 mV with more npn13G2 units in the
-followers and the lower pair, which is left to the work on corners and
-mismatch.
+mV at tt. The worst seed's range is at least 59% above its offset at every
+process, which keeps the 25% margin that the trim needs.
+The sigma itself needs more npn13G2 units in the followers and the lower
+pair to reach 3 mV, which would add capacitance to the RF nodes that the
+gain rows depend on with the core extracted. It stays in signoff/pending as
+offset_budget.
