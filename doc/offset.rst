@@ -47,8 +47,10 @@ matrix warnings at the inner nodes of the core's dummy units, whose four
 terminals all sit on vss. The rshunt and gmin options of
 signoff/ligduo.toml did not help them, nor did a gmin of 1e-9 or 1e-8 S in
 a scratch rerun. ``make offset-mc CORNER=fast_hot`` stops when signoff
-reports those failed runs, so its summary was run by hand on the 48 seeds
-that converged (``python3 -m ligduo.offset build/offset-mc/fast_hot``).
+reports those failed runs, so its summary was run by hand
+(``python3 -m ligduo.offset build/offset-mc/fast_hot``). It gives the
+figures of the 48 seeds that converged, names the two that gave none, and
+exits non-zero.
 
 2. Contributors
 ---------------

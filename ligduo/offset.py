@@ -43,6 +43,13 @@ def offsets(folder):
     return samples(folder)[0]
 
 
+# A sample whose simulation failed leaves its folder without a post log, so
+# the summary above would go on without it.
+def failed_runs(folder):
+    runs = sorted(pathlib.Path(folder).glob("spec/trim_range/*_sample_*"))
+    return [run.name for run in runs if run.is_dir() and not (run / "post.log").exists()]
+
+
 # range_mv is the smaller of the two spans from the code-0 vertex to the
 # vertices at codes +31 and -31, and offset_mv is that code-0 vertex. A seed
 # is covered when the trim can move its vertex by |offset_mv|, so |offset_mv|
@@ -69,7 +76,12 @@ def main(argv):
     print(f"range_over_sigma = {CODE_MAX * LSB_MV / sigma:.2f}")
     print(f"covered_seeds = {int(np.sum(inside))}")
     print(f"covered_fraction = {np.mean(inside):.4f}")
-    return 0
+
+    failed = failed_runs(argv[1])
+    print(f"failed_seeds = {len(failed)}")
+    for name in failed:
+        print(f"  no figures from {name}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -96,3 +96,26 @@ def test_summary_prints_the_fraction(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "covered_seeds = 1\n" in printed
     assert "covered_fraction = 0.5000\n" in printed
+
+
+# --------------------------------------------------------------------------
+# Samples whose simulation failed
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lost", [1, 3])
+def test_failed_sample_is_named_and_fails_the_summary(tmp_path, capsys, lost):
+    _logs_with_ranges(tmp_path, [(1.0, 14.5), (2.0, 14.5), (3.0, 14.5)])
+    (tmp_path / "spec" / "trim_range" / f"slow_cold_sample_{lost}" / "post.log").unlink()
+    assert offset.failed_runs(tmp_path) == [f"slow_cold_sample_{lost}"]
+    assert offset.main(["offset", str(tmp_path)]) == 1
+    printed = capsys.readouterr().out
+    assert "seeds = 2\n" in printed
+    assert "failed_seeds = 1\n" in printed
+    assert f"no figures from slow_cold_sample_{lost}" in printed
+
+
+def test_no_failed_sample_prints_zero(tmp_path, capsys):
+    _logs_with_ranges(tmp_path, [(1.0, 14.5), (2.0, 14.5)])
+    assert offset.failed_runs(tmp_path) == []
+    assert offset.main(["offset", str(tmp_path)]) == 0
+    assert "failed_seeds = 0\n" in capsys.readouterr().out
