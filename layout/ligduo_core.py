@@ -197,8 +197,6 @@ class Core:
         self.cells = {}
         self.columns = {}
         self.reach = {}
-        self.bands = {}
-        self.inner = 0.0
 
     # ----------------------------------------------------------------------
     # Shapes
@@ -295,7 +293,6 @@ class Core:
     # ----------------------------------------------------------------------
 
     def plan_columns(self, inner):
-        self.inner = inner
         x = inner
         for net in COLUMN_ORDER:
             width = max(COLUMN_MIN, width_for(NET_CURRENT[net], 4))
@@ -316,7 +313,6 @@ class Core:
 
     def track(self, net, y1, y2, x1, x2, current):
         height = max(abs(y2 - y1), width_for(current, 3))
-        self.bands.setdefault(net, []).append((y1, y1 + height, x1, x2))
         if not self.sides(net):
             self.rect(METAL[3], x1, y1, x2, y1 + height)
         for side in self.sides(net):
