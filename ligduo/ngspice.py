@@ -114,6 +114,19 @@ class Session:
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
 
+    def complex_vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length <= 0:
+            raise NgspiceError(f"no vector {name}")
+        length = info.contents.length
+        if info.contents.complex:
+            pairs = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
+            values = np.ctypeslib.as_array(pairs, shape=(length, 2)).copy()
+            return values[:, 0] + 1j * values[:, 1]
+        if info.contents.real:
+            return np.ctypeslib.as_array(info.contents.real, shape=(length,)).astype(complex)
+        raise NgspiceError(f"vector {name} holds no data")
+
     def scalar(self, name):
         values = self.vector(name)
         if len(values) != 1:

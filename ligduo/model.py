@@ -1,0 +1,314 @@
+# ==========================================================================
+# model.py   model fit from block transfers, against transistors
+# ==========================================================================
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from ligduo import fit, search, spectrum
+from ligduo.ngspice import NgspiceError, Session
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# --------------------------------------------------------------------------
+# Conditions
+# --------------------------------------------------------------------------
+
+PIN_DBM     = -5.0
+PIN_HIGH_V  = 1.2
+INPUTS_HZ   = {"76": 38e9, "81": 40.5e9}
+BAND_HZ     = tuple(np.linspace(38e9, 40.5e9, 11))
+DC_CODES    = (0, 31, -31)
+DC_SWEEP_V  = 0.3
+DC_STEP_V   = 0.005
+LOW_HZ      = 1e6
+# Four frequencies at the core's 2f0 current set the pole, and half the
+# current at 76 GHz sets the limit. The tank tunes higher as the swing grows,
+# which one pole cannot follow, so the fit takes no point below the full swing
+# at 81 GHz; pin-sweep shows the model against the transistors at lower drive.
+LOAD_POINTS = ((70e9, 1.0), (76e9, 1.0), (81e9, 1.0), (87e9, 1.0), (76e9, 0.5))
+PERIODS     = 16
+SETTLE_S    = 0.6e-9
+STEP_S      = 0.25e-12
+
+SIDE_V = math.sqrt(8 * 100 * 1e-3 * 10 ** (PIN_DBM / 10)) / 2
+
+# vdrive is the differential voltage that an ideal 100 ohm termination would
+# see, so a tap transfer per volt of vdrive folds in the input match. With
+# the shorts in, each coil is bypassed and the collectors sit at the coil
+# feet, which the foot capacitors hold at RF, so the shorts carry the core's
+# output current.
+BLOCK_DECK = """Ligduo model fit, {title}
+.include {header}
+.include {netlist}
+.include {root}/tb/macro.inc
+
+* drive, 50 ohm a side from VCC
+vdrive  dp     vcc    dc 0 ac 0
+edriven dn     vcc    vcc    dp     1
+vamp    amp    0      0
+vfreq   freq   0      38
+bsrcp   srcp   dp     v = v(amp)*sin(2*pi*v(freq)*1e9*time)*min(time/100p, 1)
+bsrcn   srcn   dn     v = -v(amp)*sin(2*pi*v(freq)*1e9*time)*min(time/100p, 1)
+rsrcp   srcp   inp    50
+rsrcn   srcn   inn    50
+{extra}.end
+"""
+
+CORE_SHORTS = """
+* collectors held at the coil feet
+vshortp xdut.cfootp xdut.colp 0
+vshortn xdut.cfootn xdut.coln 0
+"""
+
+LOAD_SOURCE = """
+* differential current into the core collectors at 2f0, half of it a side
+iload   xdut.colp xdut.coln dc 0 ac 0
+vinject inject 0      0
+vinjf   injf   0      76
+bload   xdut.colp xdut.coln i = 0.5*v(inject)*sin(2*pi*v(injf)*1e9*time)*min(time/100p, 1)
+"""
+
+MODEL_DECK = """Ligduo behavioural model, {title}
+vvcc    vcc    0      {vdd}
+
+* drive, 50 ohm a side from VCC
+vamp    amp    0      {side}
+vfreq   freq   0      38
+bsrcp   srcp   vcc    v = v(amp)*sin(2*pi*v(freq)*1e9*time)*min(time/100p, 1)
+bsrcn   srcn   vcc    v = -v(amp)*sin(2*pi*v(freq)*1e9*time)*min(time/100p, 1)
+rsrcp   srcp   inp    50
+rsrcn   srcn   inn    50
+
+* trim pins
+vsign   tsign  0      0
+vbit4   t4     0      0
+vbit3   t3     0      0
+vbit2   t2     0      0
+vbit1   t1     0      0
+vbit0   t0     0      0
+
+nmodel  vcc 0 inp inn outp outn tsign t4 t3 t2 t1 t0  ligduo_fit
+rload   outp   outn   100
+
+{card}
+.end
+"""
+
+PARAMETERS = ("drive", "ifs", "vs", "v0", "dv", "i0", "rdc", "rpeak", "fc", "q", "vlim", "vout_drop", "idd")
+
+
+def card(parameters) -> str:
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise ValueError(f"model parameters missing: {', '.join(missing)}")
+    lines = [".model ligduo_fit ligduo"]
+    lines += [f"+ {name:<10} = {parameters[name]:.6e}" for name in PARAMETERS]
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------------------
+# Shared steps
+# --------------------------------------------------------------------------
+
+def set_code(session, code):
+    pins = search.trim_pins(code)
+    session.command(f"alter vsign dc={PIN_HIGH_V * pins['TRIM_SIGN']}")
+    for position in range(5):
+        session.command(f"alter vbit{position} dc={PIN_HIGH_V * pins[f'TRIM{position}']}")
+
+
+def transient(session, source, hz, periods=PERIODS):
+    session.command(f"alter {source} dc={hz / 1e9}")
+    stop = SETTLE_S + periods / hz
+    session.command(f"tran {STEP_S} {stop} {SETTLE_S - 50e-12} {STEP_S}")
+    time = session.vector("time")
+    return time, time >= time[-1] - periods / hz
+
+
+def tone(time, wave, hz, periods=PERIODS):
+    return abs(spectrum.harmonics(time, wave, hz, periods, count=1)[0])
+
+
+def output(session):
+    return session.vector("v(outp)") - session.vector("v(outn)")
+
+
+# --------------------------------------------------------------------------
+# Core, collectors held
+# --------------------------------------------------------------------------
+
+def core_transfer(session, code):
+    set_code(session, code)
+    session.command(f"dc vdrive {-DC_SWEEP_V} {DC_SWEEP_V} {DC_STEP_V}")
+    vin = session.vector("v(inp)") - session.vector("v(inn)")
+    current = session.vector("vshortp#branch") - session.vector("vshortn#branch")
+    return fit.core(vin, current)
+
+
+def tap_transfer(session):
+    """Small-signal drive at each tap, at each input over DC."""
+    session.command("alter vdrive acmag=1")
+    taps = {}
+    for hz in (LOW_HZ, *INPUTS_HZ.values()):
+        session.command(f"ac lin 1 {hz} {hz}")
+        quad = session.complex_vector("v(xdut.qp)") - session.complex_vector("v(xdut.qn)")
+        lower = session.complex_vector("v(xdut.xcore.lp)") - session.complex_vector("v(xdut.xcore.ln)")
+        taps[hz] = (quad[0], lower[0])
+    session.command("alter vdrive acmag=0")
+    return {hz: fit.tap_drive(*taps[hz], *taps[LOW_HZ]) for hz in INPUTS_HZ.values()}
+
+
+def core_tones(session):
+    """2f0 output current of the core and the pin amplitude, at each input."""
+    session.command(f"alter vamp dc={SIDE_V}")
+    tones = {}
+    for hz in INPUTS_HZ.values():
+        time, inside = transient(session, "vfreq", hz)
+        current = session.vector("vshortp#branch") - session.vector("vshortn#branch")
+        pins = session.vector("v(inp)") - session.vector("v(inn)")
+        tones[hz] = (abs(spectrum.harmonics(time, current, hz, PERIODS, count=2)[1]), tone(time, pins, hz))
+    session.command("alter vamp dc=0")
+    return tones
+
+
+def fit_core(session):
+    cores = {code: core_transfer(session, code) for code in DC_CODES}
+    for code, result in cores.items():
+        print(f"core DC at code {code:+d}: ifs {result['ifs'] * 1e3:.3f} mA, vs {result['vs'] * 1e3:.2f} mV, "
+              f"vertex {result['center'] * 1e3:+.4f} mV, i0 {result['i0'] * 1e6:+.2f} uA, "
+              f"rms error {result['rms'] * 100:.2f} %")
+    set_code(session, 0)
+    taps = tap_transfer(session)
+    tones = core_tones(session)
+
+    # The drive is the taps' small-signal transfer. ifs is then set by the
+    # core's 2f0 current at -5 dBm, which the shape fitted at DC falls short of.
+    vs = cores[0]["vs"]
+    drive = float(np.exp(np.mean(np.log(list(taps.values())))))
+    scales = []
+    for hz, (current, pins) in tones.items():
+        scales.append(fit.full_scale(current, taps[hz], SIDE_V, vs))
+        print(f"core at {hz / 1e9:g} GHz: tap drive {taps[hz]:.4f}, pin amplitude {pins * 1e3:.1f} mV, "
+              f"2f0 current {current * 1e3:.3f} mA, full scale {scales[-1] * 1e3:.3f} mA")
+    centers = {code: result["center"] for code, result in cores.items()}
+    parameters = {"drive": drive, "ifs": float(np.mean(scales)), "vs": vs, "v0": centers[0],
+                  "dv": fit.shift_per_code(centers), "i0": cores[0]["i0"]}
+    pin_amplitude = float(np.mean([pins for _, pins in tones.values()]))
+    currents = {hz: current for hz, (current, _) in tones.items()}
+    return parameters, currents, pin_amplitude
+
+
+# --------------------------------------------------------------------------
+# Tank and buffer, core held at the top of the swing
+# --------------------------------------------------------------------------
+
+def fit_load(session, vdd, current, pin_amplitude):
+    set_code(session, 0)
+    session.command("op")
+    vout_drop = vdd - 0.5 * (session.scalar("v(outp)") + session.scalar("v(outn)"))
+
+    session.command("alter iload acmag=0.5")
+    session.command(f"ac lin 1 {LOW_HZ} {LOW_HZ}")
+    dc = float(np.real(session.complex_vector("v(outp)")[0] - session.complex_vector("v(outn)")[0]))
+    session.command("alter iload acmag=0")
+    if dc <= 0:
+        raise ValueError("the DC path inverts against the tuned path, which the model does not hold")
+
+    session.command(f"alter vdrive dc={pin_amplitude}")
+    points = []
+    for hz, share in LOAD_POINTS:
+        session.command(f"alter vinject dc={share * current}")
+        time, _ = transient(session, "vinjf", hz, 2 * PERIODS)
+        points.append((hz, share * current, tone(time, output(session), hz, 2 * PERIODS)))
+        print(f"load at {hz / 1e9:g} GHz, {share * current * 1e3:.3f} mA: {points[-1][2] * 1e3:.1f} mV")
+    session.command("alter vinject dc=0")
+    session.command("alter vdrive dc=0")
+
+    freq, injected, vout = (np.array(column) for column in zip(*points))
+    load = fit.load(freq, injected, vout, dc)
+    print(f"load fit: DC {dc:.3f} ohm, rpeak {load['rpeak']:.1f} ohm, fc {load['fc'] / 1e9:.2f} GHz, "
+          f"q {load['q']:.2f}, vlim {load['vlim'] * 1e3:.1f} mV, worst error {load['worst_db']:.2f} dB")
+    return {name: load[name] for name in ("rdc", "rpeak", "fc", "q", "vlim")} | {"vout_drop": vout_drop}
+
+
+# --------------------------------------------------------------------------
+# Whole circuit and model at -5 dBm
+# --------------------------------------------------------------------------
+
+def transistor_gains(session):
+    set_code(session, 0)
+    session.command(f"alter vamp dc={SIDE_V}")
+    gains = {}
+    supply = []
+    for band, hz in INPUTS_HZ.items():
+        time, inside = transient(session, "vfreq", hz)
+        gains[band] = spectrum.doubler_figures(time, output(session), hz, PIN_DBM, PERIODS)["gain_db"]
+        current = -session.vector("vvcc#branch")
+        supply.append(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    session.command("alter vamp dc=0")
+    return gains, float(np.mean(supply))
+
+
+def model_gains(session, parameters, vdd, folder, title):
+    deck = folder / "model.sp"
+    deck.write_text(MODEL_DECK.format(title=title, vdd=vdd, side=SIDE_V, card=card(parameters)))
+    session.load(deck)
+    figures = {}
+    for hz in sorted(set(BAND_HZ) | set(INPUTS_HZ.values())):
+        time, _ = transient(session, "vfreq", hz)
+        figures[hz] = spectrum.doubler_figures(time, output(session), hz, PIN_DBM, PERIODS)
+    return figures
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    session = Session(folder / "model.log")
+    decks = {}
+    for name, title, extra in (("core", "core with its collectors held", CORE_SHORTS),
+                               ("macro", "tank, buffer and whole circuit", LOAD_SOURCE)):
+        decks[name] = folder / f"{name}.sp"
+        decks[name].write_text(BLOCK_DECK.format(title=title, header=header, netlist=netlist, root=ROOT, extra=extra))
+
+    # block fits, then the whole circuit on transistors
+    session.load(decks["core"])
+    parameters, currents, pin_amplitude = fit_core(session)
+    session.load(decks["macro"])
+    parameters |= fit_load(session, vdd, float(np.mean(list(currents.values()))), pin_amplitude)
+    gains, idd = transistor_gains(session)
+    parameters["idd"] = idd
+    (folder / "ligduo_model.inc").write_text(
+        f"* Ligduo model card fitted at {corner or 'this corner'} by python3 -m ligduo.model\n" + card(parameters))
+    for name in PARAMETERS:
+        print(f"model parameter {name:<10} {parameters[name]:.6g}")
+
+    # model at the same drive
+    figures = model_gains(session, parameters, vdd, folder, f"fitted at {corner}")
+    for band, hz in INPUTS_HZ.items():
+        error = figures[hz]["gain_db"] - gains[band]
+        print(f"fout {2 * hz / 1e9:g} GHz: transistors {gains[band]:.3f} dB, model {figures[hz]['gain_db']:.3f} dB, "
+              f"error {error:+.3f} dB")
+    band = min(figures[hz]["gain_db"] for hz in BAND_HZ)
+    session.close()
+
+    for name, hz in INPUTS_HZ.items():
+        print(f"gain_error_{name}_db = {abs(figures[hz]['gain_db'] - gains[name]):.4f}")
+    print(f"band_gain_db = {band:.3f}")
+    print(f"tune_ghz = {parameters['fc'] / 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (NgspiceError, ValueError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
