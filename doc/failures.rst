@@ -171,5 +171,59 @@ vss, so rshunt cannot reach them. A gmin of 1e-10 S across every junction
 let that seed converge too. Both options are set for every simulation of
 signoff/ligduo.toml and signoff/ligduo_core.toml. Two seeds of the fast process
 at 27 C (27 and 47 of the offset run) still fail at the dummy units, also
-with a gmin of 1e-8 S. They are listed in signoff/pending, because the
-dummies need a tie that gives their inner nodes a DC path.
+with a gmin of 1e-8 S. Three more sets of options were then tried on seed
+27, each in a rerun of its trim_range deck outside CI: a pivot tolerance of
+1e-16 with a relative pivot of 1e-6, the gear method, and 100 gmin and
+source steps with 1000 operating-point iterations. Each failed the same way,
+with singular-matrix warnings at the inner base or collector node of a
+dummy unit. The two seeds stay listed in signoff/pending, because the
+dummies need a tie that gives their inner nodes a DC path, which is a
+change to the drawn core.
+
+16. Model fitted on the small-signal load
+-----------------------------------------
+
+The first fit of the Verilog-A model took the tank and buffer from an AC run
+with the core at rest and the drive from the taps' small-signal transfer.
+Against the whole circuit at tt it read 1.64 dB high at 76 GHz and 1.20 dB
+low at 81 GHz. Under drive the buffer is compressed, with 1.2 V/V from the
+collectors to the load where the AC run gives 2.8 V/V, and the core tank
+tunes higher as its swing grows, from 71 GHz at rest. The load is now fitted
+on transients with a 2f0 current at the collectors and the core held at the
+top of the drive's swing, the model's buffer limits at vlim, and ifs is set
+by the core's own 2f0 current at -5 dBm. The error fell to 0.38 and 0.61 dB.
+These runs were made with the model bench on the extracted core at tt.
+
+17. Load points below the full swing
+------------------------------------
+
+With a half-current point at 81 GHz as well as at 76 GHz, the load fit
+missed that point by 0.75 dB, because at half the current the load read 5.1
+dB lower at 81 GHz and only 2.4 dB lower at 76 GHz. The tank's tuning moves
+with the swing, which one pole cannot follow. The 81 GHz point at half
+current was dropped, and the model now reads 0.21 dB high at 76 GHz and
+0.45 dB low at 81 GHz (model-sweep). The pin-sweep shows the model against
+the transistors below -5 dBm.
+
+18. Planted coil fault above the band-gain limit
+------------------------------------------------
+
+With both core coils entered as 500 pH, the whole circuit at tt still gave
+-1.1 and -1.6 dB at the band edges and the model -1.9 dB at worst over the
+band, above the -3 dB limit, because the compressed buffer holds the output
+up. The band-gain row therefore did not catch that fault. The model_tune row
+holds the resonance of the fitted load inside the output band, and under the
+fault it moved from 77.6 to 46.9 GHz. The model tracked the faulted circuit
+within 0.3 dB at both band edges.
+
+19. Offset above the budget, third attempt
+------------------------------------------
+
+The present core gives 4.16 mV of offset sigma over 50 seeds at tt,
+extracted, against the 3 mV budget. A scratch copy of the core with every
+matched group doubled (followers 16 units a phase, quad and lower pair 8 a
+device, string sinks 32 a phase, the same currents) gave 1.93 mV over 20
+seeds of the trim_range bench at 27 C and 3.3 V as a schematic, where the
+present core gave 3.26 mV on the same seeds. Its gain at tt as a schematic
+was 6.66 and 6.82 dB. The fix is that core, drawn again and with its coils
+tuned on the extraction, and it has not been made.

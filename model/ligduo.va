@@ -31,10 +31,10 @@ module ligduo(vcc, vss, inp, inn, outp, outn, trim_sign, trim4, trim3, trim2, tr
     parameter real i0        = 0;                        // differential current at the vertex
 
     // tuned load and buffer, volts into the 100 ohm load per ampere of core current
-    parameter real rdc       = 1        from [0:inf);    // DC transresistance
+    parameter real rdc       = 1        from [0:inf);    // coil series resistance, the DC path
     parameter real rpeak     = 400      from (0:inf);    // transresistance at resonance
     parameter real fc        = 78.5e9   from (0:inf);    // resonance
-    parameter real q         = 3        from (0:inf);    // loaded quality factor
+    parameter real q         = 3        from (0:inf);    // quality factor of the pole
     parameter real vlim      = 0.6      from (0:inf);    // output limit of the buffer
 
     real mag, code, x, icore, wc, c, l, r, vload;
