@@ -132,8 +132,8 @@ Model conversion gain error, fout 81 GHz             at most 1 dB     0.45 dB   
 ===================================================  ===============  ==================  ==================  ==================================
 
 The typical suppression and residual are the worst of the ten tt seeds.
-Suppression is the least over the ten seeds at each of the five corners,
-100 runs a band edge.
+The worst suppression is the least over ten seeds at each of the five
+corners, 50 runs a band edge.
 
 4.2 Rows of the project
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -158,8 +158,9 @@ Least model gain, 11 inputs (source model)           at least -3 dB   6.62 dB   
 
 The stretch goals are printed by the CI run and gate nothing. Gain of +3 dB
 is met at tt (6.61 and 7.07 dB) and missed at the slow, hot corners (0.49 dB
-at slow_hot_fastpassives, 81 GHz). Suppression of 40 dBc is missed in 2 of
-the 100 runs of each band edge (39.5 dBc at worst). The offset sigma before
+at slow_hot_fastpassives, 81 GHz). Suppression of 40 dBc is met in all 50
+runs at 76 GHz (44.16 dBc at worst) and missed in 2 of the 50 runs at 81 GHz
+(39.55 dBc at worst, slow_hot, seed 10). The offset sigma before
 trim is 4.55 mV over the ten CI seeds against a budget of 3 mV (section 5.2).
 
 4.4 Checks that do not apply

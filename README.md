@@ -30,7 +30,8 @@ parameters are fitted on block simulations of the macro, and the datasheet
 The figures below come from the sign-off run `signoff run signoff/ligduo.toml`
 that .ci/run made on a clean clone of the circuits and layout in this commit
 (build/signoff/ligduo/report.json and spec/table.md). The whole of .ci/run
-took 21 minutes on 8 cores. The core (followers, level shifts, quad, lower pair, tail
+took 24 minutes (1429 s) on 8 cores, and both configurations ended SIGNOFF
+PASS. The core (followers, level shifts, quad, lower pair, tail
 and loads) is simulated from the extraction of its layout, and the other
 blocks from their schematics with estimated wire loads. Each limit is the
 specification's, or the project's own where the row says so.
@@ -63,8 +64,8 @@ the mismatch samples that the row holds.
 
 The stretch goals read as follows. Gain of +3 dB is met at typical (6.6 and
 7.1 dB) and missed at the slow hot corners (0.49 dB at
-slow_hot_fastpassives). Suppression of 40 dBc is missed in 2 of the 100 runs
-at 76 and 81 GHz (39.5 dBc at worst, slow_hot, seed 10). The offset before
+slow_hot_fastpassives). Suppression of 40 dBc is missed in 2 of the 100 runs,
+both at 81 GHz (39.55 dBc at worst, slow_hot, seed 10). The offset before
 trim is 4.55 mV sigma over the 10 CI seeds, against a budget of 3 mV, and
 doc/offset.rst gives the 50-seed runs of `make offset-mc`.
 
