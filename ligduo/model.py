@@ -35,7 +35,13 @@ PERIODS     = 16
 SETTLE_S    = 0.6e-9
 STEP_S      = 0.25e-12
 
-SIDE_V = math.sqrt(8 * 100 * 1e-3 * 10 ** (PIN_DBM / 10)) / 2
+
+def side_v(pin_dbm):
+    """Open-circuit peak a side for pin_dbm available into 100 ohm differential."""
+    return math.sqrt(8 * 100 * 1e-3 * 10 ** (pin_dbm / 10)) / 2
+
+
+SIDE_V = side_v(PIN_DBM)
 
 # vdrive is the differential voltage that an ideal 100 ohm termination would
 # see, so a tap transfer per volt of vdrive folds in the input match. With

@@ -4,12 +4,9 @@
 
 import argparse
 import csv
-import math
 import os
 import pathlib
 import sys
-
-import numpy as np
 
 from ligduo import model, spectrum
 from ligduo.ngspice import NgspiceError, Session
@@ -18,10 +15,6 @@ CODES     = tuple(range(-31, 32))
 DRIVE_DBM = tuple(range(-15, 1))
 CHECKED   = (1, 5, 31)
 PERIODS   = model.PERIODS
-
-
-def side_v(pin_dbm):
-    return math.sqrt(8 * 100 * 1e-3 * 10 ** (pin_dbm / 10)) / 2
 
 
 def figures(session, hz, pin_dbm):
@@ -123,7 +116,7 @@ def pins(options):
     transistors = {}
     for hz in model.INPUTS_HZ.values():
         for pin_dbm in DRIVE_DBM:
-            session.command(f"alter vamp dc={side_v(pin_dbm)}")
+            session.command(f"alter vamp dc={model.side_v(pin_dbm)}")
             transistors[hz, pin_dbm] = figures(session, hz, pin_dbm)
             print(f"transistors fin {hz / 1e9:g} GHz, {pin_dbm:+d} dBm: gain {transistors[hz, pin_dbm]['gain_db']:.2f} dB")
 
@@ -140,7 +133,7 @@ def pins(options):
     rows = []
     for hz in model.INPUTS_HZ.values():
         for pin_dbm in DRIVE_DBM:
-            session.command(f"alter vamp dc={side_v(pin_dbm)}")
+            session.command(f"alter vamp dc={model.side_v(pin_dbm)}")
             behaviour = figures(session, hz, pin_dbm)
             ours = transistors[hz, pin_dbm]
             rows.append((f"{hz / 1e9:.3f}", pin_dbm, f"{ours['h2_dbm']:.3f}", f"{ours['gain_db']:.3f}",
