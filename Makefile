@@ -2,7 +2,9 @@
 # Makefile   Ligduo simulation, layout, tests and sign-off
 # ==========================================================================
 
-CONFIGS := signoff/ligduo.toml signoff/ligduo_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS  := ligduo_core ligduo_outbuf ligduo_bias ligduo_trimdac
+GDS     := $(BLOCKS:%=build/layout/%.gds)
 CONFIG  := signoff/ligduo.toml
 BENCH   ?= tran
 CORNER  ?= tt
@@ -62,17 +64,20 @@ build/model/ligduo.osdi: model/ligduo.va
 	openvaf $< -o $@
 
 # --------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # --------------------------------------------------------------------------
 
-layout: build/layout/ligduo_core.gds
+layout: $(GDS)
 
-build/layout/ligduo_core.gds: layout/ligduo_core.py
+build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ligduo_core.py -rd out=$@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 
 layout-png: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py -rd gds=build/layout/ligduo_core.gds -rd out=doc/img/ligduo_core_layout.png
+	for block in $(BLOCKS); do \
+	    KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py -rd gds=build/layout/$$block.gds \
+	        -rd out=doc/img/$${block}_layout.png || exit 1; \
+	done
 
 # --------------------------------------------------------------------------
 # Runs outside CI
