@@ -117,7 +117,9 @@ class Canvas:
     def npn(self, nx=1):
         return self.pcell("npn13G2", Nx=nx)
 
-    def resistor(self, kind, w, l):
+    def resistor(self, kind, w, l, bends=0):
+        if bends:
+            return self.pcell(kind, w="%gu" % w, l="%gu" % l, b="%d" % bends)
         return self.pcell(kind, w="%gu" % w, l="%gu" % l)
 
     def capacitor(self, w, l):
