@@ -155,11 +155,45 @@ xrte    etl    vss    vss    rppd          w=13.3u l=0.6u
 * 8 mA x 101 ohm = 0.81 V keeps the quad below 1.45 V Vce at 3.465 V, -40 C,
 * with the collector swing of an undamped tank
 xrcm    vcc    cm     vss    rppd          w=14u   l=5.2u
-* 3 ohm at each coil foot gives the trim a DC reading that does not hang on the coil metal.
-* 20 um gives 58 contacts an end, 6.4 mA even at the kit's 0.11 mA a contact.
-xrftp   cm     footp  vss    rsil          w=20u   l=7u
-xrftn   cm     footn  vss    rsil          w=20u   l=7u
+* 4 ohm at each coil foot gives the trim a DC reading that does not hang on
+* the coil metal. The step per LSB scales with it: 3 ohm gave 110 uV on the
+* slow process with fast passives, 4 ohm gives 141 uV there. 20 um gives 58
+* contacts an end, 6.4 mA even at the kit's 0.11 mA a contact.
+xrftp   cm     footp  vss    rsil          w=20u   l=9.5u
+xrftn   cm     footn  vss    rsil          w=20u   l=9.5u
 * 2 pF holds the foot at RF, so the tank keeps its Q
 xcftp   footp  cm     cap_cmim             w=36u   l=36u
 xcftn   footn  cm     cap_cmim             w=36u   l=36u
+
+* --------------------------------------------------------------------------
+* Row-end dummies
+* --------------------------------------------------------------------------
+
+* Every HBT row ends in a dummy unit on each side, ten a side. A unit with
+* no current leaves the kit's self-heating network without an operating
+* point, so each dummy is a diode at about 1 uA. 86 um of rhigh, 250 kohm,
+* feeds the ten of a side, 0.02 mA/um against the 0.6 mA/um rating.
+xqdp1     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp2     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp3     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp4     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp5     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp6     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp7     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp8     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp9     dummyp dummyp vss  vss  npn13G2  Nx=1
+xqdp10    dummyp dummyp vss  vss  npn13G2  Nx=1
+xrdummyp vcc    dummyp vss   rhigh         w=0.5u  l=17u  b=4
+
+xqdn1     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn2     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn3     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn4     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn5     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn6     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn7     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn8     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn9     dummyn dummyn vss  vss  npn13G2  Nx=1
+xqdn10    dummyn dummyn vss  vss  npn13G2  Nx=1
+xrdummyn vcc    dummyn vss   rhigh         w=0.5u  l=17u  b=4
 .ends ligduo_core

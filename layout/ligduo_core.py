@@ -15,9 +15,10 @@ from kit import METAL, DENSITY, TOP_WIDTH, Canvas, width_for   # noqa: E402
 # --------------------------------------------------------------------------
 
 # HBT rows name a group of unit instances (xqfp covers xqfp1 to xqfp8).
-# Resistor and capacitor rows are whole devices, w and l in um.
+# Resistor and capacitor rows are whole devices, w and l in um, and the
+# last field of a bent resistor is its number of bends.
 SIZES = {
-    # instance   kind        w       l       Nx
+    # instance   kind        w       l       Nx or bends
     "xqfp":    ("npn13G2",  None,   None,   1),
     "xqfn":    ("npn13G2",  None,   None,   1),
     "xqssp":   ("npn13G2",  None,   None,   1),
@@ -41,14 +42,16 @@ SIZES = {
     "xrssnc":  ("rppd",     2.0,    4.6,    None),
     "xrte":    ("rppd",     13.3,   0.6,    None),
     "xrcm":    ("rppd",     14.0,   5.2,    None),
-    "xrftp":   ("rsil",     20.0,   7.0,    None),
-    "xrftn":   ("rsil",     20.0,   7.0,    None),
+    "xrftp":   ("rsil",     20.0,   9.5,    None),
+    "xrftn":   ("rsil",     20.0,   9.5,    None),
     "xc1p":    ("cmim",     30.0,   30.0,   None),
     "xc1n":    ("cmim",     30.0,   30.0,   None),
     "xc2p":    ("cmim",     20.0,   20.0,   None),
     "xc2n":    ("cmim",     20.0,   20.0,   None),
     "xcftp":   ("cmim",     36.0,   36.0,   None),
     "xcftn":   ("cmim",     36.0,   36.0,   None),
+    "xrdummyp": ("rhigh",   0.5,    17.0,   4),
+    "xrdummyn": ("rhigh",   0.5,    17.0,   4),
 }
 
 # --------------------------------------------------------------------------
@@ -108,6 +111,8 @@ NET_CURRENT = {
     "ea":    4.5,     # mean of one lower-pair side
     "eb":    4.5,
     "et":    9.0,
+    "dummyp": 0.1,    # ten diode dummies at about 1 uA
+    "dummyn": 0.1,
     "etl":   9.0,
     "inp":   0.2,     # base current only
     "inn":   0.2,
@@ -160,13 +165,13 @@ ES_BAR        = (36.1, 38.5)   # follower emitter bar, joins both rows, the sink
 COLUMN_INNER  = 74.0           # quiet-net columns start beyond C1
 
 PORTS = ["vcc", "vss", "inp", "inn", "vbn"]
-LEFT_NETS  = ["inp", "ep", "qp", "lp", "colp", "footp", "cssp", "essp"]
-RIGHT_NETS = ["inn", "en", "qn", "ln", "coln", "footn", "cssn", "essn"]
+LEFT_NETS  = ["inp", "ep", "qp", "lp", "colp", "footp", "cssp", "essp", "dummyp"]
+RIGHT_NETS = ["inn", "en", "qn", "ln", "coln", "footn", "cssn", "essn", "dummyn"]
 BOTH_NETS  = ["vcc", "vss", "vbn", "etl", "cm", "et"]
 
 # Columns from the array outward, p side on the left and n side mirrored.
 # Only quiet nets and the tail node use them.
-COLUMN_ORDER = ["et", "inp", "etl", "vbn", "cssp", "essp", "vss", "vcc", "cm"]
+COLUMN_ORDER = ["et", "inp", "etl", "vbn", "cssp", "essp", "vss", "vcc", "cm", "dummyp"]
 PARTNER = dict(zip(LEFT_NETS, RIGHT_NETS))
 
 
@@ -178,8 +183,8 @@ class Core(Canvas):
         self.reach = {}
 
     def resistor_cell(self, name, w=None):
-        kind, width, length, _ = SIZES[name]
-        return self.resistor(kind, w or width, length)
+        kind, width, length, bends = SIZES[name]
+        return self.resistor(kind, w or width, length, bends or 0)
 
     def capacitor_cell(self, name):
         _, width, length, _ = SIZES[name]
@@ -245,17 +250,26 @@ class Core(Canvas):
     def unit(self, group, x, y, mirror):
         return Canvas.unit(self, self.unit_cell(group), x, y, mirror)
 
-    def short_dummy(self, x, collector, base, emitter, side, tie):
-        # collector, base and emitter joined on the outer side, then out to the tie
+    def diode_dummy(self, x, collector, base, emitter, side, tie, strap_pin="C"):
+        # collector and base joined on the outer side and strapped to the
+        # side's dummy column beside strap_pin, emitter out on Metal2 to the tie
         inner = x + side * 1.2
         outer = x + side * 1.6
         self.rect(METAL[1], x, collector[1], outer, collector[3])
         self.rect(METAL[1], x, base[1], outer, base[3])
-        self.rect(METAL[1], inner, base[1], outer, collector[3])
+        self.rect(METAL[1], inner, min(base[1], collector[1]), outer, max(base[3], collector[3]))
+        pin, other = (collector, base) if strap_pin == "C" else (base, collector)
+        if pin[1] > other[1]:
+            pad = (pin[1], pin[1] + 0.5)
+        else:
+            pad = (pin[3] - 0.5, pin[3])
+        self.rect(METAL[1], inner, pad[0], outer, pad[1])
+        self.via_array(1, inner, pad[0], outer, pad[1])
+        net = "dummyp" if side < 0 else "dummyn"
+        self.strap(net, pad[0], pad[1], inner, side, level=2)
         middle = (emitter[1] + emitter[3]) / 2
-        self.rect(METAL[2], x, middle - 0.3, outer, middle + 0.3)
-        self.via_array(1, inner, middle - 0.3, outer, middle + 0.3)
-        self.rect(METAL[1], outer, middle - 0.3, tie, middle + 0.3)
+        self.rect(METAL[2], x, middle - 0.3, tie + side * 0.3, middle + 0.3)
+        self.via_array(1, tie - 0.3, middle - 0.3, tie + 0.3, middle + 0.3)
 
     def strap_vss(self, side, x, y):
         x1, x2 = self.columns[("vss", side)]
@@ -263,13 +277,13 @@ class Core(Canvas):
         self.stack(x1, y - 0.3, x2, y + 0.3, 1, 4)
         self.touch("vss", side, y - 0.3, y + 0.3)
 
-    def dummies(self, group, pitch, y, mirror):
-        # shorted dummies at both row ends, tied to a substrate tap on vss
+    def dummies(self, group, pitch, y, mirror, strap_pins=("C", "C")):
+        # diode dummies at both row ends, emitters on a substrate tap
         edge = 4.5 * pitch + pitch / 2
-        for side in (-1, 1):
+        for side, strap_pin in zip((-1, 1), strap_pins):
             x = side * 4.5 * pitch
             pins = self.unit(group, x, y, mirror)
-            self.short_dummy(x, pins["C"], pins["B"], pins["E"], side, side * (edge + 1.1))
+            self.diode_dummy(x, pins["C"], pins["B"], pins["E"], side, side * (edge + 1.1), strap_pin)
             tie = self.pcell("ptap1", w="1u", l="6u")
             self.place(tie, side * (edge + 1.1) - 0.5, y - 3.0)
             self.strap_vss(side, side * (edge + 1.1), y)
@@ -358,7 +372,7 @@ class Core(Canvas):
             emitter_pin = self.pin_of(cell, trans, "E")
             if letter == "D":
                 side = -1 if i == 0 else 1
-                self.short_dummy(x, collector_pin, base_pin, emitter_pin, side, side * (half + pitch / 2 + 1.1))
+                self.diode_dummy(x, collector_pin, base_pin, emitter_pin, side, side * (half + pitch / 2 + 1.1))
                 continue
             _, collector, base, emitter, _ = units[letter]
             for net in (collector, base, emitter):
@@ -802,7 +816,9 @@ def draw(path):
     emitter_spans = {}
     base_spans = {}
     for name, pattern, y, mirror in (("F1", FOLLOWER_ROWS[0], y_f1, True), ("F2", FOLLOWER_ROWS[1], y_f2, False)):
-        core.dummies("xqfp", pitch, y, mirror)
+        # The follower sink resistors land on the F2 emitter tracks beside
+        # the row ends, so the F2 dummies strap out on the other side.
+        core.dummies("xqfp", pitch, y, mirror, ("B", "C") if name == "F2" else ("C", "C"))
         for j, letter in enumerate(pattern):
             group, collector, base, emitter, _ = UNIT_NETS["follower"][letter]
             x = (j - 3.5) * pitch
@@ -916,6 +932,7 @@ def draw(path):
     for phase, side in (("p", -1), ("n", 1)):
         t = y_f2
         t = core.side_resistor("xrss" + phase + "e", side, device_inner, t, ("vss", "ess" + phase)) - BAND_GAP
+        t = core.side_resistor("xrdummy" + phase, side, device_inner, t, ("dummy" + phase, "vcc")) - BAND_GAP
 
         # coil-foot capacitor at the top corner, port on its top plate
         cell = core.capacitor_cell("xcft" + phase)
