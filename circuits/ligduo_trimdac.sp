@@ -9,11 +9,15 @@
 * --------------------------------------------------------------------------
 
 * taps at 0.94, 0.68, 0.35 and 0.18 of VCC, about 2 uA
-xrdivider1      vcc            tap_upper      vss                         rhigh         w=0.5u   l=33.5u
-xrdivider2      tap_upper      tap_lower      vss                         rhigh         w=0.5u   l=145.1u
-xrdivider3      tap_lower      logic_rail     vss                         rhigh         w=0.5u   l=184.1u
-xrdivider4      logic_rail     threshold      vss                         rhigh         w=0.5u   l=93.7u
-xrdivider5      threshold      vss            vss                         rhigh         w=0.5u   l=101.6u
+* Every rhigh of the block and the bleed rppd are drawn bent. Their l is one
+* stripe of the PCell, and the kit model's leff = (b + 1) l + (2 weff / 1.85
+* + ps) b keeps the straight lengths of the first cut (33.5, 145.1, 184.1,
+* 93.7 and 101.6 um in the divider).
+xrdivider1      vcc            tap_upper      vss                         rhigh         w=0.5u   l=16.41u  b=1
+xrdivider2      tap_upper      tap_lower      vss                         rhigh         w=0.5u   l=35.77u  b=3
+xrdivider3      tap_lower      logic_rail     vss                         rhigh         w=0.5u   l=45.52u  b=3
+xrdivider4      logic_rail     threshold      vss                         rhigh         w=0.5u   l=46.51u  b=1
+xrdivider5      threshold      vss            vss                         rhigh         w=0.5u   l=24.89u  b=3
 
 * --------------------------------------------------------------------------
 * Cascode base followers
@@ -24,8 +28,8 @@ xrdivider5      threshold      vss            vss                         rhigh 
 xqfollower_up   vcc            tap_upper      base_upper      vss         npn13G2       Nx=1
 xqfollower_low  base_upper     tap_lower      base_lower      vss         npn13G2       Nx=1
 
-* 3 uA, well above the largest base load
-xrfollower      base_lower     vss            vss                         rhigh         w=0.5u   l=180u
+* 3 uA, well above the largest base load, 180 um long
+xrfollower      base_lower     vss            vss                         rhigh         w=0.5u   l=44.49u  b=3
 
 * 0.6 pF each holds the bases against the 40 GHz swing at Q
 xcbase_upper    base_upper     vss                                        cap_cmim      w=20u    l=20u
@@ -47,7 +51,9 @@ xrref           source_ref     vss            vss                         rppd  
 * One instance per unit, so that each unit draws its own mismatch. About 0.1 V
 * across the rppd and 22 um2 of gate hold a unit near 0.5 % (1 sigma). The
 * device runs near weak inversion so that it stays saturated on the 0.24 V
-* left by an off bit at 3.135 V, -40 C, slow corner.
+* left by an off bit at 3.135 V, -40 C, slow corner. The drawn array adds four
+* dummy units and a dummy of the reference with every terminal on vss, which
+* LVS drops.
 
 * bit 4
 xmunit4_1       tail4          iptat          source4_1       vss         sg13_lv_nmos  w=11.2u  l=2u    ng=1   as=3.248p   ad=3.248p   ps=22.98u    pd=22.98u
@@ -166,18 +172,19 @@ xmsign_n        emitter_n      select_n       bus             vss         sg13_l
 * Bleed
 * --------------------------------------------------------------------------
 
-* 0.25 unit on each phase, inside the 0.4 mA budget
+* 0.25 unit on each phase, inside the 0.4 mA budget, each rppd 66.4 um long
 xmbleed_p       emitter_p      iptat          source_bleed_p  vss         sg13_lv_nmos  w=2.8u   l=2u    ng=1   as=0.812p   ad=0.812p   ps=6.18u     pd=6.18u
-xrbleed_p       source_bleed_p vss            vss                         rppd          w=0.5u   l=66.4u
+xrbleed_p       source_bleed_p vss            vss                         rppd          w=0.5u   l=32.84u  b=1
 xmbleed_n       emitter_n      iptat          source_bleed_n  vss         sg13_lv_nmos  w=2.8u   l=2u    ng=1   as=0.812p   ad=0.812p   ps=6.18u     pd=6.18u
-xrbleed_n       source_bleed_n vss            vss                         rppd          w=0.5u   l=66.4u
+xrbleed_n       source_bleed_n vss            vss                         rppd          w=0.5u   l=32.84u  b=1
 
 * About 1 uA each holds both emitters and the dump below 1.2 V when IPTAT is
 * absent, because the cascodes would otherwise float up on leakage. The dump
-* resistor also keeps its stack conducting at code 31.
-xrleak_p        emitter_p      vss            vss                         rhigh         w=0.5u   l=300u
-xrleak_n        emitter_n      vss            vss                         rhigh         w=0.5u   l=300u
-xrdump_keep     dump           vss            vss                         rhigh         w=0.5u   l=200u
+* resistor also keeps its stack conducting at code 31. The leaks are 300 um
+* long and the dump resistor 200 um.
+xrleak_p        emitter_p      vss            vss                         rhigh         w=0.5u   l=36.91u  b=7
+xrleak_n        emitter_n      vss            vss                         rhigh         w=0.5u   l=36.91u  b=7
+xrdump_keep     dump           vss            vss                         rhigh         w=0.5u   l=32.77u  b=5
 
 * --------------------------------------------------------------------------
 * Output cascodes
