@@ -5,7 +5,7 @@
 import math
 
 import numpy
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from ligduo import vertex
 
@@ -84,81 +84,16 @@ def shift_per_code(centers) -> float:
 
 
 # --------------------------------------------------------------------------
-# Tuned load
+# Core at RF
 # --------------------------------------------------------------------------
 
-def load_impedance(freq, rpeak, fc, q, rdc):
-    """Transresistance of R, C and a coil with series rdc, resonant at fc."""
-    freq = numpy.asarray(freq, dtype=float)
-    s = 2j * math.pi * freq
-    wc = 2 * math.pi * fc
-    c = q / (wc * rpeak)
-    l = 1 / (wc * wc * c)
-    return 1 / (1 / rpeak + s * c + 1 / (rdc + s * l))
+SHELF_HZ = 1e9
 
 
-def limited(amplitude, vlim):
-    """Fundamental of vlim tanh(a sin(theta) / vlim), the buffer's describing function."""
-    theta = numpy.linspace(0, 2 * math.pi, THETA_POINTS, endpoint=False)
-    amplitude = numpy.asarray(amplitude, dtype=float)
-    wave = vlim * numpy.tanh(numpy.multiply.outer(amplitude, numpy.sin(theta)) / vlim)
-    return 2 * numpy.mean(wave * numpy.sin(theta), axis=-1)
-
-
-def load(freq, current, vout, dc) -> dict[str, float]:
-    """rpeak, fc, q and vlim fitted to 2f0 output against injected current.
-
-    dc is the DC transresistance, which the coil's series resistance holds.
-    """
-    freq, current = _finite_pair(freq, current, 4)
-    _, vout = _finite_pair(freq, vout, 4)
-    if not (math.isfinite(dc) and dc > 0):
-        raise ValueError("the DC transresistance must be positive")
-    if numpy.any(vout <= 0) or numpy.any(freq <= 0) or numpy.any(current <= 0):
-        raise ValueError("frequencies, currents and outputs must be positive")
-    if len(numpy.unique(freq)) < 3 or len(numpy.unique(current)) < 2:
-        raise ValueError("at least three frequencies and two currents are needed")
-
-    # start from the largest transresistance and the spread of the points
-    ratio = vout / current
-    peak = int(numpy.argmax(ratio))
-    rpeak = float(ratio[peak])
-    fc = float(freq[peak])
-    q = 3.0
-    vlim = float(numpy.max(vout))
-
-    def series(rpeak):
-        return dc * rpeak / (rpeak - dc)
-
-    def predict(p):
-        linear = numpy.abs(load_impedance(freq, p[0], p[1], p[2], series(p[0]))) * current
-        return limited(linear, p[3])
-
-    def error(p):
-        return numpy.log(predict(p) / vout)
-
-    low = [1.01 * dc, 0.5 * freq.min(), 0.3, 0.05 * vlim]
-    high = [1e3 * rpeak, 2 * freq.max(), 100, 1e3 * vlim]
-    result = least_squares(error, [max(3 * rpeak, 2 * dc), fc, q, 1.2 * vlim],
-                           x_scale=[rpeak, 0.1 * fc, q, vlim], bounds=(low, high))
-    if not result.success:
-        raise ValueError(f"load fit failed: {result.message}")
-    rpeak, fc, q, vlim = (float(v) for v in result.x)
-    worst = float(numpy.max(numpy.abs(result.fun)) * 20 / math.log(10))
-    return {"rpeak": rpeak, "fc": fc, "q": q, "vlim": vlim, "rdc": series(rpeak), "worst_db": worst}
-
-
-# --------------------------------------------------------------------------
-# Drive
-# --------------------------------------------------------------------------
-
-def tap_drive(rf_quad, rf_lower, dc_quad, dc_lower) -> float:
-    """Small-signal tap drive at fin over tap drive at DC, geometric mean of both taps."""
-    values = [abs(complex(v)) for v in (rf_quad, rf_lower, dc_quad, dc_lower)]
-    if not all(math.isfinite(v) and v > 0 for v in values):
-        raise ValueError("tap transfers must be finite and non-zero")
-    rf_quad, rf_lower, dc_quad, dc_lower = values
-    return math.sqrt(rf_quad * rf_lower / (dc_quad * dc_lower))
+def tap_gain(freq, drive):
+    """Gain of the taps' shelf, which passes DC whole and drive from a few GHz up."""
+    s = 1j * numpy.asarray(freq, dtype=float) / SHELF_HZ
+    return numpy.abs((1 + drive * s) / (1 + s))
 
 
 def core_tone(drive, amplitude, ifs, vs):
@@ -168,9 +103,207 @@ def core_tone(drive, amplitude, ifs, vs):
     return float(2 * abs(numpy.mean(wave * numpy.exp(-2j * theta))))
 
 
-def full_scale(tone, drive, amplitude, vs) -> float:
-    """Full-scale current at which the tanh-squared core gives the 2f0 current that was simulated."""
-    values = (tone, drive, amplitude, vs)
-    if not all(math.isfinite(v) and v > 0 for v in values):
-        raise ValueError("tone, drive, amplitude and vs must be positive")
-    return tone / core_tone(drive, amplitude, 1.0, vs)
+def core_rf(freq, amplitude, tone, vs, weight=None) -> dict[str, float]:
+    """Taps' drive and full-scale current that give the 2f0 currents seen at several drives.
+
+    The tanh scale vs is the DC transfer's, so the production trim's
+    reading keeps its shape and the RF drive takes the difference. Each
+    point's log error counts by its weight.
+    """
+    freq, amplitude = _finite_pair(freq, amplitude, 3)
+    _, tone = _finite_pair(freq, tone, 3)
+    if numpy.any(amplitude <= 0) or numpy.any(tone <= 0) or numpy.any(freq <= 0):
+        raise ValueError("frequencies, amplitudes and tones must be positive")
+    if len(numpy.unique(amplitude)) < 2 or not (math.isfinite(vs) and vs > 0):
+        raise ValueError("two drive levels and a positive vs are needed")
+    weight = numpy.ones_like(tone) if weight is None else numpy.asarray(weight, dtype=float)
+    if weight.shape != tone.shape or numpy.any(weight <= 0):
+        raise ValueError("one positive weight a point is needed")
+
+    def predict(p):
+        gains = tap_gain(freq, p[0])
+        return numpy.array([core_tone(g, a, p[1], vs) for g, a in zip(gains, amplitude)])
+
+    def error(p):
+        return weight * numpy.log(predict(p) / tone)
+
+    result = least_squares(error, [0.6, 2 * float(numpy.max(tone))], x_scale=[0.1, float(numpy.max(tone))],
+                           bounds=([0.02, 0.1 * float(numpy.max(tone))], [1.0, 100 * float(numpy.max(tone))]))
+    if not result.success:
+        raise ValueError(f"core RF fit failed: {result.message}")
+    drive, ifs = (float(v) for v in result.x)
+    return {"drive": drive, "ifs": ifs, "worst_db": _worst_db(result.fun / weight)}
+
+
+def _worst_db(log_errors):
+    return float(numpy.max(numpy.abs(log_errors)) * 20 / math.log(10))
+
+
+# --------------------------------------------------------------------------
+# Core tank and buffer input
+# --------------------------------------------------------------------------
+
+def limited(amplitude, vlim):
+    """Fundamental of vlim tanh(a sin(theta) / vlim), a limiter's describing function."""
+    theta = numpy.linspace(0, 2 * math.pi, THETA_POINTS, endpoint=False)
+    amplitude = numpy.asarray(amplitude, dtype=float)
+    wave = vlim * numpy.tanh(numpy.multiply.outer(amplitude, numpy.sin(theta)) / vlim)
+    return 2 * numpy.mean(wave * numpy.sin(theta), axis=-1)
+
+
+def switched(amplitude, scale):
+    """Share of an element g scale tanh(v / scale) that a swing of this amplitude still sees."""
+    amplitude = numpy.maximum(numpy.asarray(amplitude, dtype=float), 1e-9 * scale)
+    return limited(amplitude, scale) / amplitude
+
+
+def tank_admittance(freq, amplitude, rpeak, fc, q, rdc, gin, cin, vsw):
+    """R, C and a coil with series rdc resonant at fc, with the buffer input at this swing."""
+    s = 2j * math.pi * numpy.asarray(freq, dtype=float)
+    wc = 2 * math.pi * fc
+    c = q / (wc * rpeak)
+    l = 1 / (wc * wc * c)
+    return 1 / rpeak + s * c + 1 / (rdc + s * l) + (gin + s * cin) * switched(amplitude, vsw)
+
+
+def tank_swing(freq, current, rpeak, fc, q, rdc, gin, cin, vsw):
+    """Collector swing at which a 2f0 current of this amplitude meets the tank's admittance."""
+    def excess(amplitude):
+        return amplitude * abs(tank_admittance(freq, amplitude, rpeak, fc, q, rdc, gin, cin, vsw)) - current
+
+    high = current * rpeak + vsw
+    while excess(high) < 0:
+        high *= 2
+    return float(brentq(excess, 0.0, high))
+
+
+TANK_NAMES = ("rpeak", "fc", "q", "gin", "cin", "vsw")
+
+
+def tank(freq, impedance, swing_freq, current, swing, rdc) -> dict[str, float]:
+    """Core tank from its small-signal impedance at rest and the swings of a 2f0 current.
+
+    The swings are matched as the current that each needs, so no swing has
+    to be solved for while fitting.
+    """
+    freq = numpy.asarray(freq, dtype=float)
+    impedance = numpy.asarray(impedance, dtype=complex)
+    swing_freq, current = _finite_pair(swing_freq, current, 4)
+    _, swing = _finite_pair(swing_freq, swing, 4)
+    if freq.shape != impedance.shape or len(freq) < 3 or not numpy.all(numpy.isfinite(impedance)):
+        raise ValueError("at least three finite small-signal points are needed")
+    if numpy.any(swing <= 0) or numpy.any(current <= 0) or not (math.isfinite(rdc) and rdc > 0):
+        raise ValueError("swings, currents and rdc must be positive")
+    if len(numpy.unique(swing_freq)) < 2 or len(numpy.unique(current)) < 2:
+        raise ValueError("at least two frequencies and two currents are needed")
+
+    # At rest the tank is one R, C and coil. The swing then switches away
+    # a share of R and of C with the buffer input, and the coil stays.
+    def at_rest(p):
+        values = numpy.log(1 / tank_admittance(freq, 0.0, p[0], p[1], p[2], rdc, 0.0, 0.0, 1.0) / impedance)
+        return numpy.concatenate([values.real, values.imag])
+
+    peak = float(numpy.max(numpy.abs(impedance)))
+    centre = float(freq[numpy.argmax(numpy.abs(impedance))])
+    rest = least_squares(at_rest, [peak, centre, 2.0], x_scale=[peak, 0.1 * centre, 1],
+                         bounds=([2 * rdc, 0.3 * centre, 0.1], [100 * peak, 3 * centre, 100]))
+    r0, f0, q0 = (float(v) for v in rest.x)
+    c0 = q0 / (2 * math.pi * f0 * r0)
+    coil = 1 / ((2 * math.pi * f0) ** 2 * c0)
+
+    def split(p):
+        share_g, share_c, scale = p
+        c = c0 * (1 - share_c)
+        rpeak = r0 / (1 - share_g)
+        fc = 1 / (2 * math.pi * math.sqrt(coil * c))
+        return [rpeak, fc, c * 2 * math.pi * fc * rpeak, share_g / r0, share_c * c0, scale]
+
+    def error(p):
+        values = split(p)
+        needed = swing * numpy.abs(tank_admittance(swing_freq, swing, *values[:3], rdc, *values[3:]))
+        return numpy.log(needed / current)
+
+    best = None
+    for share_g in (0.2, 0.5, 0.8):
+        for share_c in (0.1, 0.3):
+            for scale in (0.05, 0.15, 0.4):
+                result = least_squares(error, [share_g, share_c, scale], x_scale=[0.1, 0.1, 0.1],
+                                       bounds=([0.0, 0.0, 0.005], [0.99, 0.9, 2.0]))
+                if result.success and (best is None or result.cost < best.cost):
+                    best = result
+    if best is None:
+        raise ValueError("core tank fit failed")
+
+    # The core held under drive loads the tank a little otherwise than at
+    # rest, so all six are then freed, with the rest as a weak pull.
+    def polish(p):
+        ours = numpy.log(1 / tank_admittance(freq, 0.0, *p[:3], rdc, *p[3:]) / impedance)
+        needed = swing * numpy.abs(tank_admittance(swing_freq, swing, *p[:3], rdc, *p[3:]))
+        return numpy.concatenate([0.05 * ours.real, 0.05 * ours.imag, numpy.log(needed / current)])
+
+    # Fitted in units of the tank at rest, because least_squares treats a
+    # value within 1e-10 of a bound as on it, which a capacitance always is.
+    unit = numpy.array([r0, f0, q0, 1 / r0, c0, 1.0])
+    start = numpy.array(split(best.x)) / unit
+    low = numpy.array([2 * rdc / r0, 0.3, 0.1 / q0, 0.0, 0.0, 0.005])
+    high = numpy.array([1e4, 3.0, 1e4 / q0, 10.0, 10.0, 2.0])
+    final = least_squares(lambda x: polish(x * unit), numpy.clip(start, low, high), bounds=(low, high))
+    if not final.success:
+        raise ValueError(f"core tank fit failed: {final.message}")
+    final.x = final.x * unit
+    values = dict(zip(TANK_NAMES, (float(v) for v in final.x)))
+    values["worst_db"] = _worst_db(final.fun[-len(swing):])
+    return values
+
+
+# --------------------------------------------------------------------------
+# Buffer into the output tank
+# --------------------------------------------------------------------------
+
+def output_transfer(freq, gain, gain_dc, fc_out, q_out):
+    """Voltage gain of the buffer into its tank, gain at resonance and gain_dc at DC."""
+    s = 2j * math.pi * numpy.asarray(freq, dtype=float)
+    share = gain_dc / gain
+    series = share / (1 - share)
+    wc = 2 * math.pi * fc_out
+    c = q_out / wc
+    l = 1 / (wc * wc * c)
+    return gain / (1 + s * c + 1 / (series + s * l))
+
+
+BUFFER_NAMES = ("gain", "fc_out", "q_out", "vlim", "vlim_out")
+
+
+def buffer(freq, transfer, swing_freq, swing, output, gain_dc) -> dict[str, float]:
+    """Buffer from its small-signal transfer and the output at the collector swings under drive."""
+    freq = numpy.asarray(freq, dtype=float)
+    transfer = numpy.asarray(transfer, dtype=complex)
+    swing_freq, swing = _finite_pair(swing_freq, swing, 3)
+    _, output = _finite_pair(swing_freq, output, 3)
+    if freq.shape != transfer.shape or len(freq) < 3 or not numpy.all(numpy.isfinite(transfer)):
+        raise ValueError("at least three finite small-signal points are needed")
+    if numpy.any(swing <= 0) or numpy.any(output <= 0) or not (math.isfinite(gain_dc) and gain_dc > 0):
+        raise ValueError("swings, outputs and gain_dc must be positive")
+    peak = float(numpy.max(numpy.abs(transfer)))
+
+    def predict(p):
+        linear = numpy.abs(output_transfer(swing_freq, p[0], gain_dc, p[1], p[2])) * limited(swing, p[3])
+        return limited(linear, p[4])
+
+    def error(p):
+        rest = numpy.log(numpy.abs(output_transfer(freq, gain_dc=gain_dc, gain=p[0], fc_out=p[1], q_out=p[2]))
+                         / numpy.abs(transfer))
+        return numpy.concatenate([0.3 * rest, numpy.log(predict(p) / output)])
+
+    fmax = float(numpy.max(freq))
+    top = float(numpy.max(output))
+    low = [1.001 * gain_dc, 0.3 * fmax, 0.1, 0.01 * top, 0.1 * top]
+    high = [3 * max(peak, gain_dc), 3 * fmax, 20, 10 * top, 10 * top]
+    result = least_squares(error, [max(1.05 * peak, 1.2 * gain_dc), 0.9 * fmax, 1.0, 0.3 * top, 3 * top],
+                           bounds=(low, high),
+                           x_scale=[peak, 0.1 * fmax, 1, 0.1 * top, top])
+    if not result.success:
+        raise ValueError(f"buffer fit failed: {result.message}")
+    values = dict(zip(BUFFER_NAMES, (float(v) for v in result.x)))
+    values["worst_db"] = _worst_db(result.fun[-len(swing):])
+    return values

@@ -26,11 +26,11 @@ DC_CODES    = (0, 31, -31)
 DC_SWEEP_V  = 0.3
 DC_STEP_V   = 0.005
 LOW_HZ      = 1e6
-# Four frequencies at the core's 2f0 current set the pole, and half the
-# current at 76 GHz sets the limit. The tank tunes higher as the swing grows,
-# which one pole cannot follow, so the fit takes no point below the full swing
-# at 81 GHz; pin-sweep shows the model against the transistors at lower drive.
-LOAD_POINTS = ((70e9, 1.0), (76e9, 1.0), (81e9, 1.0), (87e9, 1.0), (76e9, 0.5))
+# The drive levels of the core and load runs span the range that the model
+# must follow, and the small-signal band brackets the output band.
+LEVELS_DBM  = (-15, -10, -5, 0)
+AC_HZ       = tuple(np.arange(64e9, 93e9, 4e9))
+TUNE_HZ     = tuple(np.arange(60e9, 100.5e9, 0.5e9))
 PERIODS     = 16
 SETTLE_S    = 0.6e-9
 STEP_S      = 0.25e-12
@@ -105,7 +105,8 @@ rload   outp   outn   100
 .end
 """
 
-PARAMETERS = ("drive", "ifs", "vs", "v0", "dv", "i0", "rdc", "rpeak", "fc", "q", "vlim", "vout_drop", "idd")
+PARAMETERS = ("rin", "drive", "ifs", "vs", "v0", "dv", "i0", "rdc", "rpeak", "fc", "q", "gin", "cin", "vsw",
+              "vlim", "gain", "gain_dc", "fc_out", "q_out", "vlim_out", "vout_drop", "idd")
 
 
 def card(parameters) -> str:
@@ -156,28 +157,16 @@ def core_transfer(session, code):
     return fit.core(vin, current)
 
 
-def tap_transfer(session):
-    """Small-signal drive at each tap, at each input over DC."""
-    session.command("alter vdrive acmag=1")
-    taps = {}
-    for hz in (LOW_HZ, *INPUTS_HZ.values()):
-        session.command(f"ac lin 1 {hz} {hz}")
-        quad = session.complex_vector("v(xdut.qp)") - session.complex_vector("v(xdut.qn)")
-        lower = session.complex_vector("v(xdut.xcore.lp)") - session.complex_vector("v(xdut.xcore.ln)")
-        taps[hz] = (quad[0], lower[0])
-    session.command("alter vdrive acmag=0")
-    return {hz: fit.tap_drive(*taps[hz], *taps[LOW_HZ]) for hz in INPUTS_HZ.values()}
-
-
 def core_tones(session):
-    """2f0 output current of the core and the pin amplitude, at each input."""
-    session.command(f"alter vamp dc={SIDE_V}")
+    """2f0 output current of the core and the pin amplitude, at each drive level and input."""
     tones = {}
-    for hz in INPUTS_HZ.values():
-        time, inside = transient(session, "vfreq", hz)
-        current = session.vector("vshortp#branch") - session.vector("vshortn#branch")
-        pins = session.vector("v(inp)") - session.vector("v(inn)")
-        tones[hz] = (abs(spectrum.harmonics(time, current, hz, PERIODS, count=2)[1]), tone(time, pins, hz))
+    for level in LEVELS_DBM:
+        session.command(f"alter vamp dc={side_v(level)}")
+        for hz in INPUTS_HZ.values():
+            time, inside = transient(session, "vfreq", hz)
+            current = session.vector("vshortp#branch") - session.vector("vshortn#branch")
+            pins = session.vector("v(inp)") - session.vector("v(inn)")
+            tones[level, hz] = (abs(spectrum.harmonics(time, current, hz, PERIODS, count=2)[1]), tone(time, pins, hz))
     session.command("alter vamp dc=0")
     return tones
 
@@ -189,57 +178,109 @@ def fit_core(session):
               f"vertex {result['center'] * 1e3:+.4f} mV, i0 {result['i0'] * 1e6:+.2f} uA, "
               f"rms error {result['rms'] * 100:.2f} %")
     set_code(session, 0)
-    taps = tap_transfer(session)
     tones = core_tones(session)
 
-    # The drive is the taps' small-signal transfer. ifs is then set by the
-    # core's 2f0 current at -5 dBm, which the shape fitted at DC falls short of.
+    # The DC sweep sets vs, which the production trim reads. The 2f0 currents
+    # at four drives set the taps' drive at RF and the full scale.
+    # The buffer limits from -5 dBm up, so those levels count half.
     vs = cores[0]["vs"]
-    drive = float(np.exp(np.mean(np.log(list(taps.values())))))
-    scales = []
-    for hz, (current, pins) in tones.items():
-        scales.append(fit.full_scale(current, taps[hz], SIDE_V, vs))
-        print(f"core at {hz / 1e9:g} GHz: tap drive {taps[hz]:.4f}, pin amplitude {pins * 1e3:.1f} mV, "
-              f"2f0 current {current * 1e3:.3f} mA, full scale {scales[-1] * 1e3:.3f} mA")
+    keys = sorted(tones)
+    weight = [0.5 if level >= PIN_DBM else 1.0 for level, _ in keys]
+    rf = fit.core_rf([hz for _, hz in keys], [tones[k][1] for k in keys], [tones[k][0] for k in keys], vs, weight)
+    for level, hz in keys:
+        current, pins = tones[level, hz]
+        model = fit.core_tone(fit.tap_gain(hz, rf["drive"]), pins, rf["ifs"], vs)
+        print(f"core at {level:+d} dBm, {hz / 1e9:g} GHz: pin amplitude {pins * 1e3:.1f} mV, "
+              f"2f0 current {current * 1e3:.3f} mA, fitted {model * 1e3:.3f} mA")
+    print(f"core RF fit: drive {rf['drive']:.4f}, ifs {rf['ifs'] * 1e3:.3f} mA, "
+          f"worst error {rf['worst_db']:.2f} dB")
+    # The pins see the source through the input's own impedance, which the
+    # model's termination takes as a resistance from the pin amplitudes.
+    rin = float(np.mean([50 * pins / (2 * side_v(level) - pins) for (level, _), (_, pins) in tones.items()]))
     centers = {code: result["center"] for code, result in cores.items()}
-    parameters = {"drive": drive, "ifs": float(np.mean(scales)), "vs": vs, "v0": centers[0],
+    parameters = {"rin": rin, "drive": rf["drive"], "ifs": rf["ifs"], "vs": vs, "v0": centers[0],
                   "dv": fit.shift_per_code(centers), "i0": cores[0]["i0"]}
-    pin_amplitude = float(np.mean([pins for _, pins in tones.values()]))
-    currents = {hz: current for hz, (current, _) in tones.items()}
-    return parameters, currents, pin_amplitude
+    return parameters, tones
 
 
 # --------------------------------------------------------------------------
-# Tank and buffer, core held at the top of the swing
+# Tank and buffer, small signal at rest and the swings under drive
 # --------------------------------------------------------------------------
 
-def fit_load(session, vdd, current, pin_amplitude):
+def small_signal(session):
+    """Collector impedance and buffer transfer of a 2f0 current at rest, at DC and across the band."""
+    session.command("alter iload acmag=0.5")
+    points = {}
+    for hz in (LOW_HZ, *AC_HZ):
+        session.command(f"ac lin 1 {hz} {hz}")
+        # The source draws its current out of colp, so the impedance is
+        # minus the collector voltage over it.
+        collectors = session.complex_vector("v(xdut.colp)")[0] - session.complex_vector("v(xdut.coln)")[0]
+        out = session.complex_vector("v(outp)")[0] - session.complex_vector("v(outn)")[0]
+        points[hz] = (-collectors, out / collectors, out)
+    session.command("alter iload acmag=0")
+    return points
+
+
+def swings(session, tones):
+    """Collector swing and output at 2f0 with each drive level's core current injected.
+
+    The core is held at the pin amplitude of the level, the top of the
+    drive's swing, so its collectors load the tank as under drive.
+    """
+    points = []
+    for (level, hz), (current, pins) in sorted(tones.items()):
+        session.command(f"alter vdrive dc={pins}")
+        session.command(f"alter vinject dc={current}")
+        time, _ = transient(session, "vinjf", 2 * hz, 2 * PERIODS)
+        collectors = session.vector("v(xdut.colp)") - session.vector("v(xdut.coln)")
+        points.append((2 * hz, current, tone(time, collectors, 2 * hz, 2 * PERIODS),
+                       tone(time, output(session), 2 * hz, 2 * PERIODS)))
+        print(f"load at {level:+d} dBm, {2 * hz / 1e9:g} GHz, {current * 1e3:.3f} mA: "
+              f"collectors {points[-1][2] * 1e3:.1f} mV, output {points[-1][3] * 1e3:.1f} mV")
+    session.command("alter vinject dc=0")
+    session.command("alter vdrive dc=0")
+    return points
+
+
+def fit_load(session, vdd, tones):
     set_code(session, 0)
     session.command("op")
     vout_drop = vdd - 0.5 * (session.scalar("v(outp)") + session.scalar("v(outn)"))
 
-    session.command("alter iload acmag=0.5")
-    session.command(f"ac lin 1 {LOW_HZ} {LOW_HZ}")
-    dc = float(np.real(session.complex_vector("v(outp)")[0] - session.complex_vector("v(outn)")[0]))
-    session.command("alter iload acmag=0")
-    if dc <= 0:
+    rest = small_signal(session)
+    impedance, transfer, out = rest[LOW_HZ]
+    if np.real(out) <= 0 or np.real(impedance) <= 0:
         raise ValueError("the DC path inverts against the tuned path, which the model does not hold")
+    rdc, gain_dc = float(abs(impedance)), float(abs(transfer))
+    points = swings(session, tones)
 
-    session.command(f"alter vdrive dc={pin_amplitude}")
-    points = []
-    for hz, share in LOAD_POINTS:
-        session.command(f"alter vinject dc={share * current}")
-        time, _ = transient(session, "vinjf", hz, 2 * PERIODS)
-        points.append((hz, share * current, tone(time, output(session), hz, 2 * PERIODS)))
-        print(f"load at {hz / 1e9:g} GHz, {share * current * 1e3:.3f} mA: {points[-1][2] * 1e3:.1f} mV")
-    session.command("alter vinject dc=0")
-    session.command("alter vdrive dc=0")
+    freq, current, swing, vout = (np.array(column) for column in zip(*points))
+    band = np.array(AC_HZ)
+    tank = fit.tank(band, [rest[hz][0] for hz in AC_HZ], freq, current, swing, rdc)
+    buffer = fit.buffer(band, [rest[hz][1] for hz in AC_HZ], freq, swing, vout, gain_dc)
+    print(f"core tank: DC {rdc:.3f} ohm, rpeak {tank['rpeak']:.1f} ohm, fc {tank['fc'] / 1e9:.2f} GHz, "
+          f"q {tank['q']:.2f}, gin {tank['gin'] * 1e3:.3f} mS, cin {tank['cin'] * 1e15:.2f} fF, "
+          f"vsw {tank['vsw'] * 1e3:.1f} mV, worst error {tank['worst_db']:.2f} dB")
+    print(f"buffer: DC gain {gain_dc:.3f}, gain {buffer['gain']:.3f}, fc_out {buffer['fc_out'] / 1e9:.2f} GHz, "
+          f"q_out {buffer['q_out']:.2f}, vlim {buffer['vlim'] * 1e3:.1f} mV, "
+          f"vlim_out {buffer['vlim_out'] * 1e3:.1f} mV, worst error {buffer['worst_db']:.2f} dB")
+    names = fit.TANK_NAMES + fit.BUFFER_NAMES
+    return {name: (tank | buffer)[name] for name in names} | {"rdc": rdc, "gain_dc": gain_dc,
+                                                               "vout_drop": vout_drop}
 
-    freq, injected, vout = (np.array(column) for column in zip(*points))
-    load = fit.load(freq, injected, vout, dc)
-    print(f"load fit: DC {dc:.3f} ohm, rpeak {load['rpeak']:.1f} ohm, fc {load['fc'] / 1e9:.2f} GHz, "
-          f"q {load['q']:.2f}, vlim {load['vlim'] * 1e3:.1f} mV, worst error {load['worst_db']:.2f} dB")
-    return {name: load[name] for name in ("rdc", "rpeak", "fc", "q", "vlim")} | {"vout_drop": vout_drop}
+
+def tune(parameters, current):
+    """Frequency at which the fitted tank and buffer peak, at the swing that this 2f0 current gives."""
+    tank = [parameters[name] for name in ("rpeak", "fc", "q")] + [parameters["rdc"]] + \
+        [parameters[name] for name in ("gin", "cin", "vsw")]
+    best = (-1.0, 0.0)
+    for hz in TUNE_HZ:
+        swing = fit.tank_swing(hz, current, *tank)
+        gain = abs(fit.output_transfer(hz, parameters["gain"], parameters["gain_dc"], parameters["fc_out"],
+                                       parameters["q_out"])) * fit.limited(swing, parameters["vlim"])
+        best = max(best, (float(gain), hz))
+    return best[1]
 
 
 # --------------------------------------------------------------------------
@@ -287,9 +328,9 @@ def main():
 
     # block fits, then the whole circuit on transistors
     session.load(decks["core"])
-    parameters, currents, pin_amplitude = fit_core(session)
+    parameters, tones = fit_core(session)
     session.load(decks["macro"])
-    parameters |= fit_load(session, vdd, float(np.mean(list(currents.values()))), pin_amplitude)
+    parameters |= fit_load(session, vdd, tones)
     gains, idd = transistor_gains(session)
     parameters["idd"] = idd
     (folder / "ligduo_model.inc").write_text(
@@ -309,7 +350,8 @@ def main():
     for name, hz in INPUTS_HZ.items():
         print(f"gain_error_{name}_db = {abs(figures[hz]['gain_db'] - gains[name]):.4f}")
     print(f"band_gain_db = {band:.3f}")
-    print(f"tune_ghz = {parameters['fc'] / 1e9:.3f}")
+    current = float(np.mean([tones[PIN_DBM, hz][0] for hz in INPUTS_HZ.values()]))
+    print(f"tune_ghz = {tune(parameters, current) / 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -63,7 +63,7 @@ def test_shift_per_code_needs_two_codes():
 
 
 # --------------------------------------------------------------------------
-# Drive and core tone
+# Core at RF
 # --------------------------------------------------------------------------
 
 def test_core_tone_small_signal_is_half_the_square():
@@ -71,28 +71,34 @@ def test_core_tone_small_signal_is_half_the_square():
     assert fit.core_tone(1.0, 1e-3, 8e-3, 0.1) == pytest.approx(8e-3 * 1e-4 / 2, rel=1e-4)
 
 
-def test_full_scale_inverts_the_core_tone():
-    tone = fit.core_tone(0.78, 0.28, 8.6e-3, 0.097)
-    assert fit.full_scale(tone, 0.78, 0.28, 0.097) == pytest.approx(8.6e-3, rel=1e-12)
+def test_tap_gain_passes_dc_and_holds_drive_across_the_input_band():
+    assert fit.tap_gain(0.0, 0.5) == pytest.approx(1.0)
+    assert fit.tap_gain(38e9, 0.5) == pytest.approx(0.5, rel=2e-3)
+    assert fit.tap_gain(40.5e9, 0.5) == pytest.approx(0.5, rel=2e-3)
 
 
-@pytest.mark.parametrize("arguments", [(0, 0.78, 0.28, 0.1), (1e-3, 0.78, float("nan"), 0.1), (1e-3, -1, 0.28, 0.1)])
-def test_full_scale_rejects_bad_input(arguments):
+LEVELS = np.array([0.08, 0.15, 0.26, 0.46, 0.08, 0.15, 0.26, 0.46])
+INPUTS = np.array([38e9] * 4 + [40.5e9] * 4)
+
+
+@pytest.mark.parametrize("drive", [0.45, 0.8])
+def test_core_rf_recovers_drive_and_full_scale(drive):
+    gains = fit.tap_gain(INPUTS, drive)
+    tones = [fit.core_tone(g, a, 10e-3, 0.097) for g, a in zip(gains, LEVELS)]
+    result = fit.core_rf(INPUTS, LEVELS, tones, 0.097)
+    assert result["drive"] == pytest.approx(drive, rel=1e-4)
+    assert result["ifs"] == pytest.approx(10e-3, rel=1e-4)
+    assert result["worst_db"] < 0.01
+
+
+@pytest.mark.parametrize("tones", [LEVELS[:2], np.where(LEVELS > 0.2, np.nan, 1e-3), -LEVELS])
+def test_core_rf_rejects_missing_or_broken_tones(tones):
     with pytest.raises(ValueError):
-        fit.full_scale(*arguments)
-
-
-def test_tap_drive_is_the_geometric_mean():
-    assert fit.tap_drive(0.8j, 0.72, 1.0, 0.9) == pytest.approx(math.sqrt(0.8 * 0.8), rel=1e-12)
-
-
-def test_tap_drive_rejects_a_dead_tap():
-    with pytest.raises(ValueError):
-        fit.tap_drive(0.8, 0.0, 1.0, 0.9)
+        fit.core_rf(INPUTS[:len(tones)] if len(tones) < 3 else INPUTS, LEVELS[:len(tones)], tones, 0.097)
 
 
 # --------------------------------------------------------------------------
-# Tuned load and limiting buffer
+# Core tank and buffer input
 # --------------------------------------------------------------------------
 
 def test_limited_is_linear_when_small_and_square_when_large():
@@ -100,39 +106,107 @@ def test_limited_is_linear_when_small_and_square_when_large():
     assert fit.limited(100.0, 0.5) == pytest.approx(4 / math.pi * 0.5, rel=1e-2)
 
 
-def test_load_impedance_reads_rpeak_at_resonance_and_the_coil_at_dc():
-    assert abs(fit.load_impedance(1e3, 500, 78e9, 5, 2.0)) == pytest.approx(2.0 * 500 / 502, rel=1e-6)
-    assert abs(fit.load_impedance(78e9, 500, 78e9, 5, 1e-9)) == pytest.approx(500, rel=1e-6)
+def test_switched_falls_from_one_as_the_swing_grows():
+    shares = fit.switched([1e-6, 0.1, 1.0, 10.0], 0.1)
+    assert shares[0] == pytest.approx(1.0, rel=1e-6)
+    assert np.all(np.diff(shares) < 0)
+    assert shares[-1] == pytest.approx(4 / math.pi * 0.1 / 10.0, rel=2e-2)
 
 
-def synthetic_load(rpeak, fc, q, vlim, dc):
-    points = [(70e9, 3.5e-3), (76e9, 3.5e-3), (81e9, 3.5e-3), (87e9, 3.5e-3), (76e9, 1.75e-3)]
-    freq, current = (np.array(column) for column in zip(*points))
-    series = dc * rpeak / (rpeak - dc)
-    vout = fit.limited(np.abs(fit.load_impedance(freq, rpeak, fc, q, series)) * current, vlim)
-    return freq, current, vout
+def test_tank_admittance_reads_rpeak_at_resonance_and_the_coil_at_dc():
+    assert abs(1 / fit.tank_admittance(1e3, 0.0, 500, 78e9, 5, 2.0, 0.0, 0.0, 0.1)) == pytest.approx(2.0 * 500 / 502, rel=1e-6)
+    assert abs(1 / fit.tank_admittance(78e9, 0.0, 500, 78e9, 5, 1e-9, 0.0, 0.0, 0.1)) == pytest.approx(500, rel=1e-6)
+    # a buffer input that is still on detunes the tank below fc
+    loaded = abs(1 / fit.tank_admittance(78e9, 0.0, 500, 78e9, 5, 1e-9, 0.0, 20e-15, 0.1))
+    assert loaded < 500
 
 
-def test_load_recovers_its_parameters():
-    freq, current, vout = synthetic_load(400, 78e9, 6, 0.55, 6.5)
-    result = fit.load(freq, current, vout, 6.5)
-    assert result["rpeak"] == pytest.approx(400, rel=1e-3)
-    assert result["fc"] == pytest.approx(78e9, rel=1e-4)
-    assert result["q"] == pytest.approx(6, rel=1e-3)
-    assert result["vlim"] == pytest.approx(0.55, rel=1e-3)
-    assert abs(fit.load_impedance(1, result["rpeak"], result["fc"], result["q"], result["rdc"])) == pytest.approx(6.5, rel=1e-6)
+TANK = {"rpeak": 400, "fc": 86e9, "q": 8, "gin": 4e-3, "cin": 30e-15, "vsw": 0.15}
+SWING_HZ = np.array([76e9, 81e9] * 4)
+CURRENTS = np.array([0.8e-3, 0.75e-3, 2e-3, 2e-3, 3.5e-3, 3.5e-3, 4.5e-3, 4.5e-3])
+SMALL_HZ = np.arange(64e9, 93e9, 4e9)
 
 
-def test_load_needs_two_currents_and_three_frequencies():
-    freq, current, vout = synthetic_load(400, 78e9, 6, 0.55, 6.5)
+def synthetic_tank(rdc=4.0):
+    values = [TANK[name] for name in ("rpeak", "fc", "q")] + [rdc] + [TANK[name] for name in ("gin", "cin", "vsw")]
+    impedance = 1 / fit.tank_admittance(SMALL_HZ, 0.0, *values)
+    swing = np.array([fit.tank_swing(f, i, *values) for f, i in zip(SWING_HZ, CURRENTS)])
+    return impedance, swing
+
+
+def test_tank_swing_meets_the_admittance():
+    values = [TANK[name] for name in ("rpeak", "fc", "q")] + [4.0] + [TANK[name] for name in ("gin", "cin", "vsw")]
+    swing = fit.tank_swing(81e9, 3.5e-3, *values)
+    assert swing * abs(fit.tank_admittance(81e9, swing, *values)) == pytest.approx(3.5e-3, rel=1e-9)
+
+
+def test_tank_swing_grows_faster_than_the_current_as_the_input_switches():
+    _, swing = synthetic_tank()
+    assert swing[7] / CURRENTS[7] > swing[1] / CURRENTS[1]
+
+
+def test_tank_recovers_its_parameters():
+    impedance, swing = synthetic_tank()
+    result = fit.tank(SMALL_HZ, impedance, SWING_HZ, CURRENTS, swing, 4.0)
+    assert result["worst_db"] < 0.02
+    for name, value in TANK.items():
+        assert result[name] == pytest.approx(value, rel=2e-2), name
+
+
+def test_tank_rejects_missing_swings_and_a_bad_dc_path():
+    impedance, swing = synthetic_tank()
     with pytest.raises(ValueError):
-        fit.load(freq[:4], current[:4], vout[:4], 6.5)
+        fit.tank(SMALL_HZ, impedance, SWING_HZ[:3], CURRENTS[:3], swing[:3], 4.0)
     with pytest.raises(ValueError):
-        fit.load(freq, current, vout[:4], 6.5)
+        fit.tank(SMALL_HZ, impedance, SWING_HZ, CURRENTS, swing, float("nan"))
+    with pytest.raises(ValueError):
+        fit.tank(SMALL_HZ, impedance, SWING_HZ, CURRENTS, -swing, 4.0)
 
 
-@pytest.mark.parametrize("dc", [0.0, -6.5, float("nan")])
-def test_load_rejects_a_dc_path_that_is_not_positive(dc):
-    freq, current, vout = synthetic_load(400, 78e9, 6, 0.55, 6.5)
+# --------------------------------------------------------------------------
+# Buffer into the output tank
+# --------------------------------------------------------------------------
+
+def test_output_transfer_reads_gain_at_resonance_and_gain_dc_at_dc():
+    assert abs(fit.output_transfer(1e3, 3.0, 2.0, 85e9, 1.0)) == pytest.approx(2.0, rel=1e-6)
+    assert abs(fit.output_transfer(85e9, 3.0, 1e-9, 85e9, 1.0)) == pytest.approx(3.0, rel=1e-6)
+
+
+BUFFER = {"gain": 3.2, "fc_out": 84e9, "q_out": 1.2, "vlim": 0.17, "vlim_out": 0.9}
+
+
+def synthetic_buffer():
+    transfer = fit.output_transfer(SMALL_HZ, BUFFER["gain"], 2.2, BUFFER["fc_out"], BUFFER["q_out"])
+    swing = np.array([0.06, 0.045, 0.23, 0.14, 0.43, 0.49, 0.53, 0.67])
+    linear = np.abs(fit.output_transfer(SWING_HZ, BUFFER["gain"], 2.2, BUFFER["fc_out"], BUFFER["q_out"]))
+    output = fit.limited(linear * fit.limited(swing, BUFFER["vlim"]), BUFFER["vlim_out"])
+    return transfer, swing, output
+
+
+def test_buffer_recovers_its_parameters():
+    transfer, swing, output = synthetic_buffer()
+    result = fit.buffer(SMALL_HZ, transfer, SWING_HZ, swing, output, 2.2)
+    assert result["worst_db"] < 0.02
+    for name, value in BUFFER.items():
+        assert result[name] == pytest.approx(value, rel=2e-2), name
+
+
+@pytest.mark.parametrize("gain_dc", [0.0, -2.2, float("nan")])
+def test_buffer_rejects_a_dc_gain_that_is_not_positive(gain_dc):
+    transfer, swing, output = synthetic_buffer()
     with pytest.raises(ValueError):
-        fit.load(freq, current, vout, dc)
+        fit.buffer(SMALL_HZ, transfer, SWING_HZ, swing, output, gain_dc)
+
+
+def test_buffer_rejects_missing_outputs():
+    transfer, swing, output = synthetic_buffer()
+    with pytest.raises(ValueError):
+        fit.buffer(SMALL_HZ, transfer, SWING_HZ, swing, output[:5], 2.2)
+
+
+def test_core_rf_rejects_a_weight_that_does_not_fit_the_points():
+    tones = [fit.core_tone(g, a, 10e-3, 0.097) for g, a in zip(fit.tap_gain(INPUTS, 0.5), LEVELS)]
+    with pytest.raises(ValueError):
+        fit.core_rf(INPUTS, LEVELS, tones, 0.097, weight=[1.0] * 3)
+    with pytest.raises(ValueError):
+        fit.core_rf(INPUTS, LEVELS, tones, 0.097, weight=[0.0] * len(LEVELS))

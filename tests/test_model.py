@@ -78,21 +78,24 @@ def runs(compiled):
     return json.loads(result.stdout.strip().splitlines()[-1]), side
 
 
-def test_small_tone_matches_the_square_law_through_the_tank(runs):
+def test_small_tone_matches_the_square_law_through_both_poles(runs):
     results, side = runs
     # An ideal 100 ohm port sees the open-circuit side voltage as its
-    # differential amplitude; the core squares it and the tank passes 2f0.
-    amplitude = 0.8 * side / 0.1
+    # differential amplitude. The taps pass 0.6 of it at RF, the core
+    # squares it, and both poles pass 2f0 at their small-signal gain.
+    amplitude = 0.6 * side / 0.1
     current = 8e-3 * amplitude ** 2 / 2
-    expected = abs(fit.load_impedance(78e9, 300, 78e9, 4, 5 * 300 / (300 - 5))) * current
-    assert results["h2"] == pytest.approx(expected, rel=0.02)
+    tank = 1 / abs(fit.tank_admittance(78e9, 0.0, 300, 78e9, 4, 5, 2e-3, 10e-15, 0.1))
+    buffer = abs(fit.output_transfer(78e9, 3, 2, 80e9, 1))
+    assert results["h2"] == pytest.approx(tank * buffer * current, rel=0.02)
     assert results["h1"] < 1e-3 * results["h2"]
 
 
 def test_trim_sign_moves_the_vertex_each_way(runs):
+    # The taps pass DC whole, so the vertex moves by dv a code at the pins.
     results, _ = runs
-    assert results["plus"] == pytest.approx(31 * 0.5e-3 / 0.8, rel=0.01)
-    assert results["minus"] == pytest.approx(-31 * 0.5e-3 / 0.8, rel=0.01)
+    assert results["plus"] == pytest.approx(31 * 0.5e-3, rel=0.01)
+    assert results["minus"] == pytest.approx(-31 * 0.5e-3, rel=0.01)
 
 
 def test_card_needs_every_parameter():
@@ -101,3 +104,10 @@ def test_card_needs_every_parameter():
     del parameters["vlim"]
     with pytest.raises(ValueError, match="vlim"):
         model.card(parameters)
+
+
+@pytest.mark.parametrize("resonance", [74e9, 79e9])
+def test_tune_finds_the_peak_of_tank_and_buffer(resonance):
+    parameters = {"rpeak": 300, "fc": resonance, "q": 20, "rdc": 4, "gin": 0, "cin": 0, "vsw": 0.1,
+                  "gain": 3, "gain_dc": 2, "fc_out": 78e9, "q_out": 0.5, "vlim": 10}
+    assert model.tune(parameters, 1e-4) == pytest.approx(resonance, abs=1e9)
