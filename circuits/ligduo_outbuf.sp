@@ -50,8 +50,9 @@ xqbc5    eb     cascode ct     vss  npn13G2  Nx=1
 xrcsp   inp    cascode vss    rppd          w=1u    l=20.5u
 xrcsn   inn    cascode vss    rppd          w=1u    l=20.5u
 xrcsb   cascode vss    vss    rppd          w=1u    l=26.4u
-* 1 pF holds the base at 2f0
-xccs    cascode vss    cap_cmim             w=26u   l=26u
+* 1 pF holds the base at 2f0, drawn as two halves beyond the coil-foot MIMs
+xccs1   cascode vss    cap_cmim             w=26u   l=13u
+xccs2   cascode vss    cap_cmim             w=26u   l=13u
 
 * --------------------------------------------------------------------------
 * Coil returns
@@ -68,9 +69,18 @@ xcftp   footp  vss    cap_cmim             w=36u   l=36u
 xcftn   footn  vss    cap_cmim             w=36u   l=36u
 
 * --------------------------------------------------------------------------
-* Estimated wire loads until the buffer is drawn
+* Row-end dummies
 * --------------------------------------------------------------------------
 
-* 4 fF: pair emitters and tail
-cweb    eb     vss    4f
+* The pair, cascode and tail rows each end in two diode-connected dummies.
+* An npn13G2 at zero current can leave its self-heating node at NaN and fail
+* the operating point, so one rhigh of 445 kohm feeds all six from vcc,
+* about 1 uA each.
+xqbd1    dmy    dmy    vss    vss  npn13G2  Nx=1
+xqbd2    dmy    dmy    vss    vss  npn13G2  Nx=1
+xqbd3    dmy    dmy    vss    vss  npn13G2  Nx=1
+xqbd4    dmy    dmy    vss    vss  npn13G2  Nx=1
+xqbd5    dmy    dmy    vss    vss  npn13G2  Nx=1
+xqbd6    dmy    dmy    vss    vss  npn13G2  Nx=1
+xrdmy   vcc    dmy    vss    rhigh         w=0.5u  l=24.5u b=5
 .ends ligduo_outbuf

@@ -1,0 +1,613 @@
+# ==========================================================================
+# ligduo_outbuf.py   Ligduo output buffer drawn from SG13_dev PCells
+# ==========================================================================
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import METAL, TOP_WIDTH, Canvas   # noqa: E402
+
+# --------------------------------------------------------------------------
+# Device sizes
+# --------------------------------------------------------------------------
+
+# w and l in um, bends for the bent rhigh
+SIZES = {
+    # instance   kind       w      l      bends
+    "xrte":    ("rppd",    25.0,  0.97,  0),
+    "xrcsp":   ("rppd",    1.0,   20.5,  0),
+    "xrcsn":   ("rppd",    1.0,   20.5,  0),
+    "xrcsb":   ("rppd",    1.0,   26.4,  0),
+    "xrdcp":   ("rppd",    10.0,  5.0,   0),
+    "xrdcn":   ("rppd",    10.0,  5.0,   0),
+    "xrdmy":   ("rhigh",   0.5,   24.5,  5),
+    "xccs1":   ("cmim",    26.0,  13.0,  0),
+    "xcftp":   ("cmim",    36.0,  36.0,  0),
+    "xcftn":   ("cmim",    36.0,  36.0,  0),
+}
+
+# --------------------------------------------------------------------------
+# Unit rows
+# --------------------------------------------------------------------------
+
+# The pair row reads P N N P N P P N, so both sides share one centroid and
+# the mirror about the centre line swaps the sides. Each row ends in a
+# diode-connected dummy on the dmy net.
+PAIR_ROW     = "PNNPNPPN"
+CASCODE_ROW  = "CCCCC"
+TAIL_ROW     = "TTTTTTTTTT"
+PITCH        = 5.8
+
+# --------------------------------------------------------------------------
+# Floorplan, um
+# --------------------------------------------------------------------------
+
+# Rows, bottom to top. The cascode and tail rows are upside down, so their
+# collectors face the row below.
+Y_PAIR       = 8.6
+Y_CASCODE    = 23.16
+Y_TAIL       = Y_CASCODE + 7.0
+
+# side channels: dmy on Metal3, vss on Metal4, cascode on Metal2
+VSS_COLUMN   = (41.9, 43.3)
+DMY_COLUMN   = (40.4, 41.0)
+CAS_COLUMN   = (46.0, 46.6)
+DMY_CROSS    = (Y_CASCODE + 2.8, Y_CASCODE + 3.2)
+CORNER       = (39.0, 41.5)
+CORNER_STRAP = (Y_TAIL - 1.6, Y_TAIL + 0.3)
+
+# supply bands on TopMetal1, 1.64 um for 24 mA: vss at the top edge, vcc
+# over the tail row
+VSS_BAND     = (Y_TAIL + 5.4, Y_TAIL + 7.04)
+VCC_BAND     = (Y_TAIL - 0.82, Y_TAIL + 0.82)
+TOP          = VSS_BAND[1]
+BAND_HALF    = 41.5
+VCC_HALF     = 46.1
+
+MIM_INNER    = 51.5
+MIM_STRAP    = (Y_TAIL - 7.0, Y_TAIL - 5.8)
+CCS_INNER    = 92.5
+BOTTOM_RUN   = (0.6, 1.2)
+
+
+class Buffer(Canvas):
+
+    def __init__(self):
+        Canvas.__init__(self, "ligduo_outbuf")
+        self.columns = {}
+
+    # ----------------------------------------------------------------------
+    # Placement helpers
+    # ----------------------------------------------------------------------
+
+    def rotated(self, cell, x, y, code):
+        # a resistor on its side, R90 on the left and its mirror M45 on the right
+        trans = pya.Trans(code, int(round(x * 1000)), int(round(y * 1000)))
+        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
+        return trans
+
+    def resistor_cell(self, name):
+        kind, w, l, bends = SIZES[name]
+        return self.resistor(kind, w, l, bends)
+
+    def capacitor_cell(self, name):
+        _, w, l, _ = SIZES[name]
+        return self.capacitor(w, l)
+
+    # ----------------------------------------------------------------------
+    # Dummies and ties
+    # ----------------------------------------------------------------------
+
+    def dummy(self, x, y, flip, side):
+        # collector and base joined on the outer side, emitter to vss
+        pins = self.unit(self.npn(), x, y, flip)
+        collector, base, emitter = pins["C"], pins["B"], pins["E"]
+        inner = x + side * 1.2
+        outer = x + side * 1.6
+        for bar in (collector, base):
+            self.rect(METAL[1], x, bar[1], outer, bar[3])
+        low = min(collector[1], base[1])
+        high = max(collector[3], base[3])
+        self.rect(METAL[1], inner, low, outer, high)
+
+        # dmy leaves on Metal2 on the collector side, vss along the centre
+        toward = -1 if flip else 1
+        tap = sorted((y + toward * 0.6, y + toward * 1.0))
+        self.stack(min(inner, outer), tap[0], max(inner, outer), tap[1], 1, 2)
+        edge = side * DMY_COLUMN[1]
+        self.rect(METAL[2], outer, tap[0], edge, tap[1])
+        self.stack(min(edge, side * DMY_COLUMN[0]), tap[0], max(edge, side * DMY_COLUMN[0]), tap[1], 2, 3)
+        self.rect(METAL[2], x, y - 0.3, side * VSS_COLUMN[0], y + 0.3)
+        self.vss_column(side, y - 0.3, y + 0.3, 2)
+
+    def tie(self, x, y):
+        # substrate tie beside the dummy, on the dummy's vss strap
+        cell = self.pcell("ptap1", w="1u", l="4u")
+        self.place(cell, x - 0.5, y - 2.0)
+        self.via_array(1, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+    def vss_column(self, side, y1, y2, level):
+        x1, x2 = sorted((side * VSS_COLUMN[0], side * VSS_COLUMN[1]))
+        self.stack(x1, y1, x2, y2, level, 4)
+        self.columns["vss", side] = self.span(self.columns.get(("vss", side)), y1, y2)
+
+    def dmy_column(self, side, y1, y2):
+        self.columns["dmy", side] = self.span(self.columns.get(("dmy", side)), y1, y2)
+
+    @staticmethod
+    def span(old, y1, y2):
+        if old is None:
+            return (y1, y2)
+        return (min(old[0], y1), max(old[1], y2))
+
+    def row_ends(self, count, y, flip):
+        half = (count + 1) / 2 * PITCH
+        for side in (-1, 1):
+            self.dummy(side * half, y, flip, side)
+            self.tie(side * (half + 4.5), y)
+            toward = -1 if flip else 1
+            self.dmy_column(side, y + toward * 0.6, y + toward * 1.0)
+
+
+def unit_x(count, index):
+    return (index - (count - 1) / 2) * PITCH
+
+
+# --------------------------------------------------------------------------
+# Pair
+# --------------------------------------------------------------------------
+
+# Heights above the pair row's centre. The pair's wiring is sized for each
+# side's 5 mA DC, 1.25 mA a unit, because the 10 mA a side when switched at
+# 80 GHz is a peak and not a DC load.
+#
+# In each half the end units land on a near lane and the middle pair on a far
+# lane, P near on the left and N near on the right. Each side's junction and
+# riser stand on its own far lane with nothing above them, so outp rises on
+# the right and outn on the left, and the two risers are mirror images. The
+# two connectors run along the far height, N on Metal3 under P on Metal5.
+# Lanes of the two sides keep 2 um apart.
+PAD          = (1.46, 2.25)
+FAR_PAD      = (1.96, 2.75)
+NEAR         = (3.5, 4.75)
+FAR          = (6.75, 8.0)
+FAR_WIDE     = (6.75, 8.65)
+JUNCTION_Y   = (6.75, 8.85)
+JUNCTION     = (10.55, 12.65)
+EB_BUS       = (-0.85, 0.45)
+SINGLE       = 0.65
+EB_EXIT      = (22.5, 23.9)
+
+# base via just under the bar, near and far tracks, inn's run under the far track
+BASE_PAD     = (-1.95, -1.55)
+TRACK_NEAR   = (-2.4, -2.0)
+TRACK_FAR    = (-4.8, -4.4)
+TRACK_LOW    = (-6.4, -6.0)
+PIN_X        = 3.3
+
+
+def draw_pair(buffer):
+    count = len(PAIR_ROW)
+    y = Y_PAIR
+    buffer.row_ends(count, y, False)
+    xs = [unit_x(count, j) for j in range(count)]
+    bases = {}
+    for j, letter in enumerate(PAIR_ROW):
+        x = xs[j]
+        pins = buffer.unit(buffer.npn(), x, y)
+        near = j in (0, 3, 4, 7)
+
+        # collector: 1.3 um of Metal1 and 2 x 2 vias just above the bar, then
+        # up on Metal2 clear of the emitter stack
+        buffer.rect(METAL[1], x - 0.65, pins["C"][1], x + 0.65, y + PAD[0])
+        buffer.rect(METAL[1], x - 0.4, pins["C"][1], x + 0.4, y + PAD[1])
+        buffer.stack(x - 0.4, y + PAD[0], x + 0.4, y + PAD[1], 1, 2)
+        if near:
+            buffer.rect(METAL[2], x - 0.4, y + PAD[0], x + 0.4, y + NEAR[0])
+            buffer.stack(x - 0.4, y + NEAR[0] - 0.79, x + 0.4, y + NEAR[0], 2, 3)
+            buffer.rect(METAL[3], x - 0.4, y + NEAR[0] - 0.79, x + 0.4, y + NEAR[1])
+        else:
+            # a far unit climbs on Metal5 across the other side's near lane
+            buffer.rect(METAL[2], x - 0.4, y + PAD[0], x + 0.4, y + FAR_PAD[1])
+            buffer.stack(x - 0.45, y + FAR_PAD[0], x + 0.45, y + FAR_PAD[1], 2, 5)
+            buffer.rect(METAL[5], x - 0.45, y + FAR_PAD[0], x + 0.45, y + FAR[1])
+
+        # emitter up to the bus on Metal4 and Metal5
+        buffer.stack(x - 0.9, y - 0.7, x + 0.9, y + 0.3, 2, 5)
+        bases[j] = pins["B"]
+
+    # near lanes over the end units on Metal3, far lanes over the middle pairs
+    # on Metal5
+    for side in (-1, 1):
+        ends = [xs[j] for j in ((0, 3) if side < 0 else (4, 7))]
+        lone = sorted((max(ends, key=abs) + side * 0.4, min(ends, key=abs)))
+        buffer.rect(METAL[3], lone[0], y + NEAR[0], lone[1], y + NEAR[0] + SINGLE)
+
+        # far lane: 3.75 mA DC between the connector and the junction
+        middle = [xs[j] for j in ((1, 2) if side < 0 else (5, 6))]
+        inner = min(middle, key=abs) - side * 0.45
+        outer = max(middle, key=abs) + side * 0.45
+        junction = sorted((side * JUNCTION[0], side * JUNCTION[1]))
+        buffer.rect(METAL[5], min(inner, outer), y + FAR[0], max(inner, outer), y + FAR[0] + SINGLE)
+        wide = sorted((inner, side * JUNCTION[0]))
+        buffer.rect(METAL[5], wide[0], y + FAR_WIDE[0], wide[1], y + FAR_WIDE[1])
+
+        # 4 TopVia1 and one TopVia2 for 5 mA DC
+        buffer.stack(junction[0], y + JUNCTION_Y[0], junction[1], y + JUNCTION_Y[1], 5, 7)
+        buffer.rect(METAL[7], junction[0], y + JUNCTION_Y[0], junction[1], TOP)
+        net = "outn" if side < 0 else "outp"
+        buffer.label(net, 7, junction[0], TOP - 2.0, junction[1], TOP)
+
+    # two units' current from the inner near unit into each connector
+    buffer.rect(METAL[3], xs[3] - 0.4, y + NEAR[0], xs[3] + 1.65, y + NEAR[1])
+    buffer.rect(METAL[3], xs[4] - 1.65, y + NEAR[0], xs[4] + 0.4, y + NEAR[1])
+
+    # P connector: up beside j3, onto Metal5 below the far height and along
+    # it to the far P lane
+    rise = (xs[3] + 0.4, xs[3] + 1.65)
+    step = (FAR[0] - 2.35, FAR[0] - 0.6)
+    buffer.rect(METAL[3], rise[0], y + NEAR[0], rise[1], y + step[1])
+    buffer.stack(rise[0], y + step[0], rise[1], y + step[1], 3, 5)
+    buffer.rect(METAL[5], rise[0], y + step[0], rise[1], y + FAR[1])
+    buffer.rect(METAL[5], rise[0], y + FAR[0], xs[5] - 0.45, y + FAR[1])
+
+    # N connector: up beside j4 and along the far height on Metal3, under
+    # the P connector, onto the far N lane
+    rise = (xs[4] - 1.65, xs[4] - 0.4)
+    drop = (xs[2] - 0.45, xs[2] + 0.45)
+    buffer.rect(METAL[3], rise[0], y + NEAR[0], rise[1], y + FAR[1])
+    buffer.rect(METAL[3], drop[0], y + FAR[0], rise[1], y + FAR[1])
+    buffer.stack(drop[0], y + FAR_WIDE[1] - 1.75, drop[1], y + FAR_WIDE[1], 3, 5)
+
+    # emitter bus, out at both row ends beside the dummies
+    for level in (4, 5):
+        buffer.rect(METAL[level], -EB_EXIT[1], y + EB_BUS[0], EB_EXIT[1], y + EB_BUS[1])
+    bus = (-EB_EXIT[1], y + EB_BUS[0], EB_EXIT[1], y + EB_BUS[1])
+
+    draw_bases(buffer, xs, bases)
+    return bus
+
+
+def draw_bases(buffer, xs, bases):
+    # Near and far tracks swap sides between inp and inn, so both nets run
+    # nearly the same lengths; inn drops under the far track on Metal2.
+    y = Y_PAIR
+    spans = {}
+    for j, bar in bases.items():
+        x = xs[j]
+        net = "inp" if PAIR_ROW[j] == "P" else "inn"
+        near = (x < 0) == (net == "inp")
+        track = TRACK_NEAR if near else TRACK_FAR
+        buffer.rect(METAL[1], x - 0.2, y + BASE_PAD[0], x + 0.2, bar[3])
+        buffer.stack(x - 0.2, y + BASE_PAD[0], x + 0.2, y + BASE_PAD[1], 1, 2)
+        buffer.rect(METAL[2], x - 0.2, y + track[0], x + 0.2, y + BASE_PAD[1])
+        buffer.rect(METAL[2], x - 0.2, y + track[0], x + 0.2, y + track[1])
+        buffer.via_array(2, x - 0.2, y + track[0], x + 0.2, y + track[1])
+        key = (net, "near" if near else "far")
+        spans[key] = buffer.span(spans.get(key), x - 0.2, x + 0.2)
+
+    def track(level, x1, x2):
+        buffer.rect(METAL[3], x1, y + level[0], x2, y + level[1])
+
+    # inp: near on the left, a drop beside its pin, far run to the right
+    near = spans[("inp", "near")]
+    far = spans[("inp", "far")]
+    drop = (xs[3] - 0.2, xs[3] + 0.2)
+    track(TRACK_NEAR, near[0] - 1.0, drop[1])
+    buffer.rect(METAL[3], drop[0], y + TRACK_FAR[0], drop[1], y + TRACK_NEAR[1])
+    track(TRACK_FAR, -PIN_X - 0.31, far[1])
+
+    # inn: near on the right, a Metal2 drop past the inp run, low run to the left
+    near = spans[("inn", "near")]
+    far = spans[("inn", "far")]
+    drop = (xs[4] - 0.15, xs[4] + 0.15)
+    track(TRACK_NEAR, xs[4] - 0.2, near[1] + 1.0)
+    buffer.rect(METAL[2], drop[0], y + TRACK_LOW[0], drop[1], y + TRACK_NEAR[1])
+    buffer.via_array(2, drop[0] - 0.05, y + TRACK_NEAR[0], drop[1] + 0.05, y + TRACK_NEAR[1])
+    buffer.via_array(2, drop[0] - 0.05, y + TRACK_LOW[0], drop[1] + 0.05, y + TRACK_LOW[1])
+    track(TRACK_LOW, far[1] - 0.4, PIN_X + 0.31)
+    buffer.rect(METAL[3], far[1] - 0.4, y + TRACK_LOW[0], far[1], y + TRACK_FAR[1])
+    track(TRACK_FAR, far[0], far[1])
+
+    # pins on TopMetal1 at the bottom edge, one TopVia1 down to Metal5
+    for net, x, land in (("inp", -PIN_X, TRACK_FAR), ("inn", PIN_X, TRACK_LOW)):
+        half = TOP_WIDTH / 2
+        buffer.rect(METAL[6], x - half, 0.0, x + half, TOP_WIDTH)
+        buffer.rect(METAL[5], x - 0.31, 0.51, x + 0.31, y + land[1])
+        buffer.via_array(5, x - half, 0.0, x + half, TOP_WIDTH)
+        buffer.stack(x - 0.31, y + land[0], x + 0.31, y + land[1], 3, 5)
+        buffer.label(net, 6, x - half, 0.0, x + half, TOP_WIDTH)
+
+
+# --------------------------------------------------------------------------
+# Cascode and tail
+# --------------------------------------------------------------------------
+
+def draw_cascode(buffer, bus):
+    count = len(CASCODE_ROW)
+    y = Y_CASCODE
+    buffer.row_ends(count, y, True)
+    track = (y - 2.6, y - 1.46)
+    xs = []
+    for k in range(count):
+        x = unit_x(count, k)
+        pins = buffer.unit(buffer.npn(), x, y, True)
+        xs.append(x)
+
+        # collector down onto the eb track, 10 vias a level for 2 mA
+        buffer.rect(METAL[1], x - 1.3, track[0], x + 1.3, pins["C"][3])
+        buffer.stack(x - 1.3, track[0], x + 1.3, track[1], 1, 4)
+
+        # emitter aside, then up on Metal3 to the ct track
+        buffer.rect(METAL[2], pins["E"][0], y - 0.7, x + 2.35, y + 0.7)
+        buffer.stack(x + 1.25, y - 0.7, x + 2.35, y + 0.7, 2, 3)
+        buffer.rect(METAL[3], x + 1.25, y - 0.7, x + 2.35, Y_TAIL - 1.46)
+
+        # base up to the cascode track
+        buffer.rect(METAL[1], x - 0.2, pins["B"][1], x + 0.2, y + 2.2)
+        buffer.via_array(1, x - 0.2, y + 1.8, x + 0.2, y + 2.2)
+
+    # eb track, fed from both ends of the pair's emitter bus; each end brings
+    # 5 mA to the first cascode unit on 1.39 um of Metal3 and Metal4
+    for level in (3, 4):
+        buffer.rect(METAL[level], -EB_EXIT[1], track[0], EB_EXIT[1], track[1])
+    for side in (-1, 1):
+        feed = sorted((side * EB_EXIT[1], side * (abs(xs[0]) + 1.6)))
+        buffer.stack(feed[0], track[0] - 0.25, feed[1], track[1], 3, 4)
+    for side in (-1, 1):
+        x1, x2 = sorted((side * EB_EXIT[0], side * EB_EXIT[1]))
+        for level in (4, 5):
+            buffer.rect(METAL[level], x1, bus[1], x2, track[1])
+        buffer.via_array(4, x1, bus[3], x2, track[0])
+
+    # cascode base track out to both channels
+    buffer.rect(METAL[2], -CAS_COLUMN[1], y + 1.8, CAS_COLUMN[1], y + 2.2)
+    return (y + 1.8, y + 2.2)
+
+
+def draw_tail(buffer):
+    count = len(TAIL_ROW)
+    y = Y_TAIL
+    buffer.row_ends(count, y, True)
+    track = (y - 2.6, y - 1.46)
+    etl = (y + 2.8, y + 3.8)
+    xs = []
+    for k in range(count):
+        x = unit_x(count, k)
+        pins = buffer.unit(buffer.npn(), x, y, True)
+        xs.append(x)
+
+        # collector down onto the ct track
+        buffer.rect(METAL[1], x - 1.0, track[0], x + 1.0, pins["C"][3])
+        buffer.stack(x - 1.0, track[0], x + 1.0, track[1], 1, 4)
+
+        # emitter aside, then up on Metal3 to the etl track
+        buffer.rect(METAL[2], pins["E"][0], y - 0.7, x + 1.95, y + 0.7)
+        buffer.stack(x + 1.25, y - 0.7, x + 1.95, y + 0.7, 2, 3)
+        buffer.rect(METAL[3], x + 1.25, y - 0.7, x + 1.95, etl[1])
+
+        # base up to the vbn track
+        buffer.rect(METAL[1], x - 0.2, pins["B"][1], x + 0.2, y + 2.2)
+        buffer.via_array(1, x - 0.2, y + 1.8, x + 0.2, y + 2.2)
+
+    for level in (3, 4):
+        buffer.rect(METAL[level], min(xs) - 1.0, track[0], max(xs) + 1.0, track[1])
+    buffer.rect(METAL[2], min(xs) - 0.2, y + 1.8, max(xs) + 0.2, y + 2.2)
+    buffer.label("vbn", 2, min(xs) - 0.2, y + 1.8, min(xs) + 1.8, y + 2.2)
+    buffer.stack(min(xs) - 0.4, etl[0], max(xs) + 1.95, etl[1], 3, 4)
+
+    # tail resistor over the etl track, its vss end onto the band
+    cell = buffer.resistor_cell("xrte")
+    box = cell.bbox()
+    low_pin = buffer.pins(cell, pya.Trans(), (8, 2))[0]
+    trans = buffer.place(cell, -(box.left + box.right) / 2000, etl[1] + 0.37 - low_pin[3])
+    low, high = buffer.pins(cell, trans, (8, 2))
+    buffer.rect(METAL[1], low[0], etl[0], low[2], low[3])
+    buffer.stack(low[0], etl[0], low[2], etl[1], 1, 3)
+    pad = (high[1], high[1] + 1.5)
+    buffer.rect(METAL[1], high[0], high[1], high[2], pad[1])
+    buffer.stack(high[0], pad[0], high[2], pad[1], 1, 6)
+
+
+# --------------------------------------------------------------------------
+# Passive devices, channels and supplies
+# --------------------------------------------------------------------------
+
+def draw_dividers(buffer):
+    # Both halves lie on their sides beyond the pair's base tracks, just under
+    # the row-end dummies, the pair end by the outermost base and the divider
+    # end at the cascode channel.
+    cell = buffer.resistor_cell("xrcsp")
+    for side, code in ((-1, pya.Trans.R90), (1, pya.Trans.M45)):
+        trans = buffer.rotated(cell, side * 21.58, Y_PAIR - 5.3, code)
+        pins = sorted(buffer.pins(cell, trans, (8, 2)), key=lambda b: side * b[0])
+        inner, outer = pins
+
+        # pair end up to the near base track on Metal3
+        x1, x2 = (inner[0], inner[0] + 0.4) if side < 0 else (inner[2] - 0.4, inner[2])
+        middle = (inner[1] + inner[3]) / 2
+        buffer.stack(x1, middle - 0.2, x2, middle + 0.2, 1, 3)
+        buffer.rect(METAL[3], x1 + 0.05, middle - 0.2, x2 - 0.05, Y_PAIR + TRACK_NEAR[1])
+
+        # divider end onto the cascode channel
+        pad = (outer[0] - 0.3, outer[2]) if side < 0 else (outer[0], outer[2] + 0.3)
+        buffer.rect(METAL[1], pad[0], outer[1], pad[1], outer[3])
+        buffer.stack(pad[0], inner[1] + 0.28, pad[1], inner[3] - 0.28, 1, 2)
+        column = sorted((side * CAS_COLUMN[0], side * CAS_COLUMN[1]))
+        buffer.rect(METAL[2], min(column[0], pad[0]), inner[1] + 0.28, max(column[1], pad[1]), inner[3] - 0.28)
+
+
+def draw_channels(buffer, cascode_track):
+    # vss and dmy columns, and dmy across between the cascode and tail rows
+    for side in (-1, 1):
+        y1, y2 = buffer.columns["vss", side]
+        x1, x2 = sorted((side * VSS_COLUMN[0], side * VSS_COLUMN[1]))
+        buffer.rect(METAL[4], x1, y1, x2, CORNER_STRAP[1])
+        corner = sorted((side * CORNER[0], side * CORNER[1]))
+        buffer.rect(METAL[4], min(x1, corner[0]), CORNER_STRAP[0], max(x2, corner[1]), CORNER_STRAP[1])
+        buffer.rect(METAL[4], corner[0], CORNER_STRAP[0], corner[1], VSS_BAND[0] + 1.5)
+        buffer.stack(corner[0], VSS_BAND[0], corner[1], VSS_BAND[0] + 1.5, 4, 6)
+
+        y1, y2 = buffer.columns["dmy", side]
+        x1, x2 = sorted((side * DMY_COLUMN[0], side * DMY_COLUMN[1]))
+        buffer.rect(METAL[3], x1, min(y1, DMY_CROSS[0]), x2, max(y2, DMY_CROSS[1]))
+        buffer.stack(x1, DMY_CROSS[0], x2, DMY_CROSS[1], 3, 5)
+
+        # cascode channel from the bottom run to the cascode track
+        x1, x2 = sorted((side * CAS_COLUMN[0], side * CAS_COLUMN[1]))
+        buffer.rect(METAL[2], x1, BOTTOM_RUN[0], x2, cascode_track[1])
+    buffer.rect(METAL[5], -DMY_COLUMN[1], DMY_CROSS[0], DMY_COLUMN[1], DMY_CROSS[1])
+
+
+def draw_supplies(buffer):
+    buffer.rect(METAL[6], -BAND_HALF, VSS_BAND[0], BAND_HALF, VSS_BAND[1])
+    buffer.rect(METAL[6], -VCC_HALF, VCC_BAND[0], VCC_HALF, VCC_BAND[1])
+    buffer.label("vss", 6, -2.0, VSS_BAND[0], 2.0, VSS_BAND[1])
+    buffer.label("vcc", 6, -2.0, VCC_BAND[0], 2.0, VCC_BAND[1])
+
+    # coil returns on their sides beside the foot MIMs, across the vcc band
+    cell = buffer.resistor_cell("xrdcp")
+    for side, code, net in ((-1, pya.Trans.R90, "footn"), (1, pya.Trans.M45, "footp")):
+        trans = buffer.rotated(cell, side * 45.59, TOP - 10.2, code)
+        pins = sorted(buffer.pins(cell, trans, (8, 2)), key=lambda b: side * b[0])
+        inner, outer = pins
+
+        # vcc end outward, 40 vias a level, and 6 TopVia1 into the vcc band
+        # for the 5 mA DC of one output
+        if side < 0:
+            pad = (inner[0], inner[2] + 0.9)
+            reach = (pad[0], -39.5)
+        else:
+            pad = (inner[0] - 0.9, inner[2])
+            reach = (39.5, pad[1])
+        buffer.stack(pad[0], inner[1], pad[1], inner[3], 1, 5)
+        buffer.rect(METAL[5], reach[0], VCC_BAND[0], reach[1], VCC_BAND[1])
+        buffer.via_array(5, reach[0], VCC_BAND[0], reach[1], VCC_BAND[1])
+
+        # Foot end over its own body, because the MIM's bottom plate leaves
+        # no room beyond it, then 11 TopVia1 onto the MIM's top plate.
+        if side < 0:
+            pad = (outer[0], outer[2] + 0.9)
+            stack = (pad[0] + 0.12, pad[1])
+        else:
+            pad = (outer[0] - 0.9, outer[2])
+            stack = (pad[0], pad[1] - 0.12)
+        buffer.rect(METAL[1], pad[0], outer[1], pad[1], outer[3])
+        buffer.stack(stack[0], outer[1], stack[1], outer[3], 1, 5)
+        middle = (stack[0] + stack[1]) / 2
+        buffer.via_array(5, middle - 0.63, outer[1], middle + 0.63, outer[3])
+        plate = sorted((middle - side * 0.63, side * (MIM_INNER + 1.5)))
+        buffer.rect(METAL[6], plate[0], outer[1], plate[1], outer[3])
+
+
+def draw_mims(buffer):
+    # coil-foot MIMs at the top corners, ports on their top plates
+    cell = buffer.capacitor_cell("xcftp")
+    size = cell.bbox().width() / 1000 - 1.2
+    for side, net in ((-1, "footn"), (1, "footp")):
+        x = -MIM_INNER - size - 0.6 if side < 0 else MIM_INNER + 0.6
+        trans = buffer.place(cell, x, TOP - size - 0.6)
+        plate = buffer.outline(cell, trans, METAL[6])
+        buffer.rect(METAL[6], plate[0], plate[3], plate[2], TOP)
+        inner = plate[2] if side < 0 else plate[0]
+        label = sorted((inner, inner + side * 4.0))
+        buffer.label(net, 6, label[0], TOP - TOP_WIDTH, label[1], TOP)
+
+        # bottom plate to the vss column
+        column = sorted((side * VSS_COLUMN[0], side * VSS_COLUMN[1]))
+        buffer.stack(column[0], MIM_STRAP[0], column[1], MIM_STRAP[1], 4, 5)
+        reach = sorted((column[0] if side < 0 else column[1], side * (MIM_INNER + 1.0)))
+        buffer.rect(METAL[5], reach[0], MIM_STRAP[0], reach[1], MIM_STRAP[1])
+
+
+def draw_dummy_feed(buffer):
+    # one rhigh from vcc for all six dummies, upside down in the left channel
+    # so that both ends sit at its top, by the coil return's vcc end
+    cell = buffer.resistor_cell("xrdmy")
+    box = cell.bbox()
+    trans = buffer.place(cell, -49.4 - box.left / 1000, TOP - 10.8 + box.bottom / 1000, mirror=True)
+    dmy, vcc = sorted(buffer.pins(cell, trans, (8, 2)), key=lambda b: b[0])
+    feed = (vcc[1] - 0.1, vcc[3] + 0.1)
+
+    # vcc end across to the coil return's vcc pad on Metal2
+    buffer.rect(METAL[1], vcc[0], feed[0], vcc[2], feed[1])
+    buffer.via_array(1, vcc[0], feed[0], vcc[2], feed[1])
+    buffer.rect(METAL[2], vcc[0], feed[0], vcc[2], TOP - 9.7)
+    buffer.rect(METAL[2], vcc[0], TOP - 10.1, -45.0, TOP - 9.7)
+
+    # dmy end across to the left dmy column on Metal3
+    buffer.rect(METAL[1], dmy[0], feed[0], dmy[2], feed[1])
+    buffer.stack(dmy[0], feed[0], dmy[2], feed[1], 1, 3)
+    buffer.rect(METAL[3], dmy[0], feed[0], -DMY_COLUMN[0], feed[1])
+    buffer.columns["dmy", -1] = buffer.span(buffer.columns["dmy", -1], feed[0], feed[1])
+
+
+def draw_bypass(buffer):
+    # cascode bypass in two halves, one beyond each foot MIM, and the
+    # divider's lower leg under the right half
+    cell = buffer.capacitor_cell("xccs1")
+    box = cell.bbox()
+    width, height = box.width() / 1000 - 1.2, box.height() / 1000 - 1.2
+    plates = {}
+    for side in (-1, 1):
+        x = CCS_INNER + 0.6 if side > 0 else -CCS_INNER - width - 0.6
+        trans = buffer.place(cell, x, TOP - height - 0.6)
+        bottom = buffer.outline(cell, trans, METAL[5])
+        plate = buffer.outline(cell, trans, METAL[6])
+        plates[side] = bottom
+
+        # cascode along the bottom edge, up the gap and onto the top plate
+        riser = sorted((side * (MIM_INNER + 38.0), side * (MIM_INNER + 39.2)))
+        column = side * CAS_COLUMN[0]
+        buffer.rect(METAL[2], min(column, riser[0]), BOTTOM_RUN[0], max(column, riser[1]), BOTTOM_RUN[1])
+        landing = (bottom[1] + 1.0, bottom[1] + 1.0 + TOP_WIDTH)
+        buffer.rect(METAL[2], riser[0], BOTTOM_RUN[0], riser[1], landing[1])
+        buffer.stack(riser[0], landing[0], riser[1], landing[1], 2, 5)
+        buffer.via_array(5, riser[0] - 0.06, landing[0], riser[1] + 0.06, landing[1])
+        edge = plate[0] + 1.0 if side > 0 else plate[2] - 1.0
+        buffer.rect(METAL[6], min(riser[0] - 0.06, edge), landing[0], max(riser[1] + 0.06, edge), landing[1])
+
+        # bottom plate onto the foot MIM's
+        near = side * (MIM_INNER + 36.0)
+        far = bottom[0] + 1.0 if side > 0 else bottom[2] - 1.0
+        buffer.rect(METAL[5], min(near, far), TOP - 6.0, max(near, far), TOP - 2.0)
+
+    leg = buffer.resistor_cell("xrcsb")
+    trans = buffer.rotated(leg, CCS_INNER - 0.39, 1.8, pya.Trans.M45)
+    low, high = sorted(buffer.pins(leg, trans, (8, 2)), key=lambda b: b[0])
+
+    # cascode end onto the riser, vss end up to the right half's bottom plate
+    riser = (MIM_INNER + 38.0, MIM_INNER + 39.2)
+    middle = (low[1] + low[3]) / 2
+    buffer.rect(METAL[1], low[0] - 0.3, low[1], low[2], low[3])
+    buffer.stack(low[0] - 0.3, middle - 0.2, low[2], middle + 0.2, 1, 2)
+    buffer.rect(METAL[2], riser[0], middle - 0.2, low[2], middle + 0.2)
+    buffer.rect(METAL[1], high[0], high[1], high[2] + 0.5, high[3])
+    buffer.stack(high[0], high[1], high[2] + 0.5, high[3], 1, 5)
+    buffer.rect(METAL[5], high[0], high[1], high[2] + 0.5, plates[1][1] + 1.0)
+
+
+# --------------------------------------------------------------------------
+# Drawing
+# --------------------------------------------------------------------------
+
+def draw(path):
+    buffer = Buffer()
+
+    bus = draw_pair(buffer)
+    cascode_track = draw_cascode(buffer, bus)
+    draw_tail(buffer)
+    draw_dividers(buffer)
+    draw_supplies(buffer)
+    draw_mims(buffer)
+    draw_dummy_feed(buffer)
+    draw_bypass(buffer)
+    draw_channels(buffer, cascode_track)
+
+    buffer.write(path)
+
+
+draw(out)   # noqa: F821
