@@ -51,9 +51,9 @@ xrref           source_ref     vss            vss                         rppd  
 * One instance per unit, so that each unit draws its own mismatch. About 0.1 V
 * across the rppd and 22 um2 of gate hold a unit near 0.5 % (1 sigma). The
 * device runs near weak inversion so that it stays saturated on the 0.24 V
-* left by an off bit at 3.135 V, -40 C, slow corner. The drawn array adds four
-* dummy units and a dummy of the reference with every terminal on vss, which
-* LVS drops.
+* left by an off bit at 3.135 V, -40 C, slow corner. The drawn array adds one
+* dummy unit at each end of the units with every terminal on vss, which LVS
+* drops.
 
 * bit 4
 xmunit4_1       tail4          iptat          source4_1       vss         sg13_lv_nmos  w=11.2u  l=2u    ng=1   as=3.248p   ad=3.248p   ps=22.98u    pd=22.98u
@@ -135,16 +135,16 @@ xrunit0_1       source0_1      vss            vss                         rppd  
 * The on side (20 um a unit) drops about 10 mV. The off side is twice as wide
 * for a lower gate-source drop, which leaves the sinks 50 mV above saturation
 * at the slow cold corner.
-xmbit4_on       bus            trim4          tail4           vss         sg13_lv_nmos  w=320u   l=1u    ng=32  as=92.8p    ad=92.8p    ps=640.58u   pd=640.58u
-xmbit4_off      dump           threshold      tail4           vss         sg13_lv_nmos  w=640u   l=1u    ng=64  as=185.6p   ad=185.6p   ps=1280.58u  pd=1280.58u
-xmbit3_on       bus            trim3          tail3           vss         sg13_lv_nmos  w=160u   l=1u    ng=16  as=46.4p    ad=46.4p    ps=320.58u   pd=320.58u
-xmbit3_off      dump           threshold      tail3           vss         sg13_lv_nmos  w=320u   l=1u    ng=32  as=92.8p    ad=92.8p    ps=640.58u   pd=640.58u
-xmbit2_on       bus            trim2          tail2           vss         sg13_lv_nmos  w=80u    l=1u    ng=8   as=23.2p    ad=23.2p    ps=160.58u   pd=160.58u
-xmbit2_off      dump           threshold      tail2           vss         sg13_lv_nmos  w=160u   l=1u    ng=16  as=46.4p    ad=46.4p    ps=320.58u   pd=320.58u
-xmbit1_on       bus            trim1          tail1           vss         sg13_lv_nmos  w=40u    l=1u    ng=4   as=11.6p    ad=11.6p    ps=80.58u    pd=80.58u
-xmbit1_off      dump           threshold      tail1           vss         sg13_lv_nmos  w=80u    l=1u    ng=8   as=23.2p    ad=23.2p    ps=160.58u   pd=160.58u
-xmbit0_on       bus            trim0          tail0           vss         sg13_lv_nmos  w=20u    l=1u    ng=2   as=5.8p     ad=5.8p     ps=40.58u    pd=40.58u
-xmbit0_off      dump           threshold      tail0           vss         sg13_lv_nmos  w=40u    l=1u    ng=4   as=11.6p    ad=11.6p    ps=80.58u    pd=80.58u
+xmbit4_on       bus            trim4          tail4           vss         sg13_lv_nmos  w=320u   l=1u    ng=2   as=92.8p    ad=92.8p    ps=640.58u   pd=640.58u
+xmbit4_off      dump           threshold      tail4           vss         sg13_lv_nmos  w=640u   l=1u    ng=4   as=185.6p   ad=185.6p   ps=1280.58u  pd=1280.58u
+xmbit3_on       bus            trim3          tail3           vss         sg13_lv_nmos  w=160u   l=1u    ng=1   as=46.4p    ad=46.4p    ps=320.58u   pd=320.58u
+xmbit3_off      dump           threshold      tail3           vss         sg13_lv_nmos  w=320u   l=1u    ng=2   as=92.8p    ad=92.8p    ps=640.58u   pd=640.58u
+xmbit2_on       bus            trim2          tail2           vss         sg13_lv_nmos  w=80u    l=1u    ng=1   as=23.2p    ad=23.2p    ps=160.58u   pd=160.58u
+xmbit2_off      dump           threshold      tail2           vss         sg13_lv_nmos  w=160u   l=1u    ng=1   as=46.4p    ad=46.4p    ps=320.58u   pd=320.58u
+xmbit1_on       bus            trim1          tail1           vss         sg13_lv_nmos  w=40u    l=1u    ng=1   as=11.6p    ad=11.6p    ps=80.58u    pd=80.58u
+xmbit1_off      dump           threshold      tail1           vss         sg13_lv_nmos  w=80u    l=1u    ng=1   as=23.2p    ad=23.2p    ps=160.58u   pd=160.58u
+xmbit0_on       bus            trim0          tail0           vss         sg13_lv_nmos  w=20u    l=1u    ng=1   as=5.8p     ad=5.8p     ps=40.58u    pd=40.58u
+xmbit0_off      dump           threshold      tail0           vss         sg13_lv_nmos  w=40u    l=1u    ng=1   as=11.6p    ad=11.6p    ps=80.58u    pd=80.58u
 
 * --------------------------------------------------------------------------
 * Sign select
@@ -165,8 +165,8 @@ xminv2p         select_p       select_n       logic_rail      logic_rail  sg13_l
 * --------------------------------------------------------------------------
 
 * wide, because the gate sits only 0.3 to 0.45 V above the bus
-xmsign_p        emitter_p      select_p       bus             vss         sg13_lv_nmos  w=640u   l=0.5u  ng=64  as=185.6p   ad=185.6p   ps=1280.58u  pd=1280.58u
-xmsign_n        emitter_n      select_n       bus             vss         sg13_lv_nmos  w=640u   l=0.5u  ng=64  as=185.6p   ad=185.6p   ps=1280.58u  pd=1280.58u
+xmsign_p        emitter_p      select_p       bus             vss         sg13_lv_nmos  w=640u   l=0.5u  ng=4   as=185.6p   ad=185.6p   ps=1280.58u  pd=1280.58u
+xmsign_n        emitter_n      select_n       bus             vss         sg13_lv_nmos  w=640u   l=0.5u  ng=4   as=185.6p   ad=185.6p   ps=1280.58u  pd=1280.58u
 
 * --------------------------------------------------------------------------
 * Bleed

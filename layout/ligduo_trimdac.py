@@ -20,23 +20,25 @@ NWELL   = (31, 0)
 # Device sizes
 # --------------------------------------------------------------------------
 
-# MOS rows: PCell, w and l in um, fingers
+# MOS rows: PCell, total w and l in um, fingers. The extraction simulates
+# every finger as one PSP instance, so the DC-only steering and sign devices
+# take fingers of up to 160 um and the fewest that fit the block's width.
 MOS = {
     "unit":   ("nmos", 11.2,  2.0, 1),
     "ref":    ("nmos", 10.0,  2.0, 1),
     "bleed":  ("nmos", 2.8,   2.0, 1),
-    "on4":    ("nmos", 320.0, 1.0, 32),
-    "off4":   ("nmos", 640.0, 1.0, 64),
-    "on3":    ("nmos", 160.0, 1.0, 16),
-    "off3":   ("nmos", 320.0, 1.0, 32),
-    "on2":    ("nmos", 80.0,  1.0, 8),
-    "off2":   ("nmos", 160.0, 1.0, 16),
-    "on1":    ("nmos", 40.0,  1.0, 4),
-    "off1":   ("nmos", 80.0,  1.0, 8),
-    "on0":    ("nmos", 20.0,  1.0, 2),
-    "off0":   ("nmos", 40.0,  1.0, 4),
-    "sign_p": ("nmos", 640.0, 0.5, 64),
-    "sign_n": ("nmos", 640.0, 0.5, 64),
+    "on4":    ("nmos", 320.0, 1.0, 2),
+    "off4":   ("nmos", 640.0, 1.0, 4),
+    "on3":    ("nmos", 160.0, 1.0, 1),
+    "off3":   ("nmos", 320.0, 1.0, 2),
+    "on2":    ("nmos", 80.0,  1.0, 1),
+    "off2":   ("nmos", 160.0, 1.0, 1),
+    "on1":    ("nmos", 40.0,  1.0, 1),
+    "off1":   ("nmos", 80.0,  1.0, 1),
+    "on0":    ("nmos", 20.0,  1.0, 1),
+    "off0":   ("nmos", 40.0,  1.0, 1),
+    "sign_p": ("nmos", 640.0, 0.5, 4),
+    "sign_n": ("nmos", 640.0, 0.5, 4),
     "invn":   ("nmos", 0.15,  8.0, 1),
     "invp":   ("pmos", 4.0,   0.5, 1),
 }
@@ -91,8 +93,9 @@ def unit_pattern():
     return half[::-1] + "0" + half
 
 
-# P and N bleeds, R reference, Q its dummy, D dummy units
-COLUMNS = "DPRD" + unit_pattern() + "DQND"
+# P and N bleeds, R reference, D dummy units at both ends of the units
+COLUMNS = "PRD" + unit_pattern() + "DN"
+CENTRE = COLUMNS.index("0")
 
 # --------------------------------------------------------------------------
 # Wire currents
@@ -134,12 +137,13 @@ RES_TOP    = 40.03   # upper contact of every unit resistor
 NMOS_TOP   = 52.03   # upper Activ edge of the unit row
 TRACK      = 0.6
 TRACK_STEP = 1.3
-UNIT_TIE   = 53.6    # substrate tie over the unit row, shared with row A
+UNIT_TIE   = 53.6    # substrate tie over the unit row, under bit 4
 BANK_FOOT  = 3.6
 BANK_GAP   = 1.0
-ROW_A      = 57.0    # Activ bottom of the first steering row
-ROW_STEP   = 1.4     # gate riser room between devices
-SIGN_GAP   = 3.0
+ROW_GAP    = 0.8     # Activ to Activ between rows and ties
+ROW_LEFT   = -68.8   # full rows start right of the inverters
+FULL       = 160.0   # finger of a full row
+GATE_REACH = 1.2     # gate pad left of its row
 HBT_STEP   = 7.0     # lower HBT row to upper
 X_P        = -3.3
 X_N        = 3.3
@@ -147,12 +151,16 @@ X_DUMP     = -9.9
 X_DIODE    = -16.5
 X_FOLLOW   = -23.1
 TIE_REACH  = 4.4     # HBT row tie from the last unit centre
-LEFT_EDGE  = -100.0
-RIGHT_EDGE = 85.0
+LEFT_EDGE  = -96.4
+RIGHT_EDGE = 92.4
 
-# steering source drops to the tail tracks
-TAIL_DROP  = {4: -45.0, 3: -34.0, 2: 19.0, 1: 45.0, 0: 59.5}
-X_BUS      = 10.0
+# Metal4 line of each row net. Shorter rows are centred on x = 0, so that
+# every line crosses all the rows it taps.
+TAP_X = {"dump": X_DUMP + 0.5, "tail0": -3.0, "bus": 6.0, "tail1": 14.0,
+         "tail2": 24.0, "tail3": 34.0, "tail4": 44.0}
+
+# steering bits between substrate ties, bottom to top
+STEERING = ((4, 3), (2, 1, 0))
 
 
 def bank_width(name):
@@ -161,11 +169,13 @@ def bank_width(name):
 
 
 def column_x(i):
-    return (i - (len(COLUMNS) - 1) / 2) * PITCH
+    return (i - CENTRE) * PITCH
 
 
-def row_width(names):
-    return sum(MOS[n][3] * (MOS[n][2] + 0.38) + 0.3 for n in names) + ROW_STEP * (len(names) - 1)
+def row_left(name):
+    kind, w, l, fingers = MOS[name]
+    length = w / fingers
+    return ROW_LEFT if length == FULL else -length / 2
 
 
 class Dac(Canvas):
@@ -178,11 +188,6 @@ class Dac(Canvas):
     # Shapes the kit module lacks
     # ----------------------------------------------------------------------
 
-    def place_rotated(self, cell, x, y, rotation):
-        trans = pya.Trans(rotation, False, int(round(x * 1000)), int(round(y * 1000)))
-        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
-        return trans
-
     def contacts(self, x1, x2, y1):
         # one row of 0.16 um contacts at 0.18 um spacing, centred
         count = int((x2 - x1 + 0.18) / 0.34 + 1e-6)
@@ -193,7 +198,7 @@ class Dac(Canvas):
     def tie(self, x1, x2, y):
         # substrate tie along x, Activ from y to y + 1
         cell = self.pcell("ptap1", w="1u", l="%gu" % round(x2 - x1, 3))
-        self.place_rotated(cell, x2, y, 1)
+        self.place(cell, x2, y, turn=pya.Trans.R90)
         return (x1 + 0.15, y + 0.08, x2 - 0.15, y + 0.92)
 
     def vertical_tie(self, x, y1, y2):
@@ -237,21 +242,58 @@ class Dac(Canvas):
         self.rect(METAL[1], *bar)
         return bar
 
+    def row(self, name, x, y):
+        # fingers along x from x, Activ bottom at y
+        kind, w, l, fingers = MOS[name]
+        length = w / fingers
+        cell = self.mos(kind, w, l, fingers)
+        trans = self.place(cell, x + length, y, turn=pya.Trans.R90)
+        strips = set()
+        for shape in cell.shapes(self.layer(METAL[1])).each():
+            box = shape.bbox().transformed(trans)
+            strips.add((box.bottom / 1000, box.top / 1000))
+        gates = set()
+        for shape in cell.shapes(self.layer(GATPOLY)).each():
+            box = shape.bbox().transformed(trans)
+            gates.add((box.bottom / 1000, box.top / 1000))
+        activ = self.outline(cell, trans, ACTIV)
+
+        # The kit draws 0.16 um of Metal1 on each strip, which holds only
+        # 0.16 mA. Every strip is widened to 0.32 um over its whole length.
+        bands = []
+        for y1, y2 in sorted(strips):
+            middle = (y1 + y2) / 2
+            band = (middle - 0.16, middle + 0.16)
+            self.rect(METAL[1], activ[0], band[0], activ[2], band[1])
+            bands.append(band)
+        return {"strips": bands, "gates": sorted(gates), "fingers": fingers, "activ": activ}
+
+    def row_gate(self, device, reach):
+        # poly strap over the left finger ends, contacted, and a pad further left
+        x = device["activ"][0]
+        y1 = device["gates"][0][0]
+        y2 = device["gates"][-1][1]
+        inner = x if device["fingers"] == 1 else x - 0.18
+        self.rect(GATPOLY, x - 0.68, y1, inner, y2)
+        count = int((y2 - y1 - 0.14 + 0.18) / 0.34 + 1e-6)
+        bottom = (y1 + y2) / 2 - (count * 0.34 - 0.18) / 2
+        for i in range(count):
+            self.rect(CONT, x - 0.51, bottom + i * 0.34, x - 0.35, bottom + i * 0.34 + 0.16)
+        self.rect(METAL[1], x - 0.56, y1 + 0.02, x - 0.30, y2 - 0.02)
+        middle = (y1 + y2) / 2
+        pad = (x - reach - 0.3, middle - 0.3, x - reach + 0.3, middle + 0.3)
+        self.rect(METAL[1], pad[0], pad[1], x - 0.30, pad[3])
+        return pad
+
+    def strip_tap(self, band, x, width, high):
+        self.stack(x - width / 2, band[0], x + width / 2, band[1], 1, high)
+
     def landing(self, strip, y1, y2, high):
         # widened Metal1 over a source or drain strip, stacked up to level high
         x1, x2 = strip[0] - 0.08, strip[1] + 0.08
         self.rect(METAL[1], x1, y1, x2, y2)
         self.stack(x1, y1, x2, y2, 1, high)
         return (x1, y1, x2, y2)
-
-    def gate_exit(self, device, reach):
-        # gate bar out to the left, then a Via1 pad for the Metal2 riser
-        bar = device["gate"]
-        x = device["activ"][0] - reach
-        self.rect(METAL[1], x - 0.3, bar[1], bar[2], bar[3])
-        pad = (x - 0.3, bar[1], x + 0.3, bar[1] + 0.6)
-        self.stack(pad[0], pad[1], pad[2], pad[3], 1, 2)
-        return x, pad
 
     # ----------------------------------------------------------------------
     # Tracks and risers
@@ -311,7 +353,7 @@ def draw_array(dac):
 
     for i, letter in enumerate(COLUMNS):
         xc = column_x(i)
-        name = "bleed" if letter in "PN" else "ref" if letter in "RQ" else "unit"
+        name = "bleed" if letter in "PN" else "ref" if letter == "R" else "unit"
         width = MOS[name][2] + 0.68
         bottom = NMOS_TOP - MOS[name][1]
         nmos = dac.device(name, xc - width / 2, bottom)
@@ -329,9 +371,10 @@ def draw_array(dac):
             dac.rect(METAL[1], min(link[0], inner[0]), inner[1], max(link[1], inner[2]), inner[3])
             dac.rect(METAL[1], link[0], inner[1], link[1], bottom + 0.6)
 
-            # far end onto the neighbouring dummy, which is all vss
-            neighbour = column_x(i - 1 if letter == "P" else i + 1)
-            dac.rect(METAL[1], min(outer[0], neighbour), outer[1], max(outer[2], neighbour), outer[3])
+            # far end down the outer side to the ground rail
+            edge = xc - 1.5 if letter == "P" else xc + 1.5
+            dac.rect(METAL[1], min(outer[0], edge - 0.2), outer[1], max(outer[2], edge + 0.2), outer[3])
+            dac.rect(METAL[1], edge - 0.2, RAIL[1] - 0.1, edge + 0.2, outer[3])
         else:
             cell = ref_res if name == "ref" else unit_res
             trans = dac.place(cell, xc - 0.5, RES_TOP - RES[name][2] - 0.43)
@@ -341,7 +384,7 @@ def draw_array(dac):
             dac.rect(METAL[1], low[0], RAIL[1] - 0.1, low[2], low[3])
 
         # gate down to iptat on Metal2
-        if letter not in "DQ":
+        if letter != "D":
             pad = (xc - 0.2, gate[1], xc + 0.2, gate[1] + 0.6)
             dac.rect(METAL[1], *pad)
             dac.via_array(1, *pad)
@@ -349,7 +392,7 @@ def draw_array(dac):
             dac.rect(METAL[2], pad[0], track[0], pad[2], pad[3])
             dac.tap("iptat", xc, 0.4, 2)
 
-        if letter in "DQ":
+        if letter == "D":
             # every terminal onto the substrate tie
             dac.rect(METAL[1], source[0], bottom, source[1], gate[3])
             dac.rect(METAL[1], drain[0], bottom, drain[1], gate[3])
@@ -421,71 +464,55 @@ def bank_span(rows):
 # Steering and sign rows
 # --------------------------------------------------------------------------
 
-def draw_row(dac, names, x_left, y, gap=ROW_STEP):
-    # Sources drop to a bar under the row, drains rise to a bar per device.
-    devices = {}
-    x = x_left
-    for name in names:
-        device = dac.device(name, x, y)
-        devices[name] = device
-        x = device["activ"][2] + gap
-        strips = device["strips"]
-        for k, strip in enumerate(strips):
-            if k % 2 == 0:
-                box = dac.landing(strip, y + 0.3, y + 1.1, 2)
-                dac.rect(METAL[2], box[0], y - 1.6, box[2], box[3])
-            else:
-                box = dac.landing(strip, y + 8.9, y + 9.7, 2)
-                dac.rect(METAL[2], box[0], box[1], box[2], y + 11.6)
-        device["drain_bar"] = (strips[1][0] - 0.08, y + 11.0, strips[-2][1] + 0.08, y + 11.6)
-        device["sources"] = (strips[0][0] - 0.08, strips[-1][1] + 0.08)
-        dac.rect(METAL[2], *device["drain_bar"])
-    return devices, (y - 1.6, y - 1.0)
+# Every device is one row of horizontal fingers. A pair is drawn with the
+# net the two devices share on the strips that face each other.
+
+def row_pair(dac, lower, upper, y):
+    low = dac.row(lower, row_left(lower), y)
+    high = dac.row(upper, row_left(upper), low["activ"][3] + ROW_GAP)
+    parity = low["fingers"] % 2
+    low["shared"] = low["strips"][parity::2]
+    low["own"] = low["strips"][1 - parity::2]
+    high["shared"] = high["strips"][0::2]
+    high["own"] = high["strips"][1::2]
+    return low, high
 
 
-def drain_tap(dac, device, key):
-    # Metal2 from the middle of a drain bar up to its track
-    x1, y1, x2, y2 = device["drain_bar"]
-    net = key[1] if isinstance(key, tuple) else key
-    width = strap(net, 2)
-    x = (x1 + x2) / 2
-    dac.rect(METAL[2], x - width / 2, y1, x + width / 2, dac.tracks[key]["y"][1])
-    dac.tap(key, x, width, 2)
+def extend(lines, net, strips):
+    # vertical span that the Metal4 line of a net must cover
+    low = min(band[0] for band in strips)
+    high = max(band[1] for band in strips)
+    if net in lines:
+        low, high = min(low, lines[net][0]), max(high, lines[net][1])
+    lines[net] = (low, high)
 
 
-def source_drop(dac, bar, x1, x2, bit):
-    # source bar under a pair, then Metal4 down to the tail track
-    net = "tail%d" % bit
-    width = strap(net, 4)
-    x = TAIL_DROP[bit]
-    dac.rect(METAL[2], x1, bar[0], x2, bar[1])
-    dac.stack(x - width / 2, bar[0], x + width / 2, bar[1], 2, 4)
-    dac.riser(x, bar[1], dac.tracks[net]["y"][0], width)
-    dac.tap(net, x, width, 4)
+def steering_pair(dac, bit, y, lines):
+    on, off = row_pair(dac, "on%d" % bit, "off%d" % bit, y)
+    tail = "tail%d" % bit
+    for net, strips in ((tail, on["shared"] + off["shared"]), ("bus", on["own"]), ("dump", off["own"])):
+        width = strap(net, 4)
+        for band in strips:
+            dac.strip_tap(band, TAP_X[net], width, 4)
+        extend(lines, net, strips)
+
+    # gates out to the left on Metal3
+    for device, key in ((on, "trim%d" % bit), (off, ("threshold", bit))):
+        pad = dac.row_gate(device, GATE_REACH)
+        dac.stack(*pad, 1, 3)
+        dac.add_track(key, pad[1])
+        dac.reach(key, pad[0], pad[2])
+    return off["activ"][3]
 
 
-def steering_row(dac, row, bits, y, tracks):
-    names = []
-    for bit in bits:
-        names += ["on%d" % bit, "off%d" % bit]
-    devices, bar = draw_row(dac, names, -row_width(names) / 2, y)
-    y_track = y + 12.4
-    for net in tracks:
-        dac.add_track((row, net), y_track)
-        y_track += TRACK_STEP
-
-    for bit in bits:
-        on, off = devices["on%d" % bit], devices["off%d" % bit]
-
-        # gates leave to the left, each in its own gap
-        for device, net in ((on, "trim%d" % bit), (off, "threshold")):
-            x, pad = dac.gate_exit(device, ROW_STEP / 2)
-            dac.rise((row, net), x, pad[1])
-
-        drain_tap(dac, on, (row, "bus"))
-        drain_tap(dac, off, (row, "dump"))
-        source_drop(dac, bar, on["sources"][0], off["sources"][1], bit)
-    return y_track - TRACK_STEP + TRACK
+def sign_pair(dac, y, lines):
+    sign_p, sign_n = row_pair(dac, "sign_p", "sign_n", y)
+    strips = sign_p["shared"] + sign_n["shared"]
+    width = strap("bus", 4)
+    for band in strips:
+        dac.strip_tap(band, TAP_X["bus"], width, 4)
+    extend(lines, "bus", strips)
+    return {"sign_p": sign_p, "sign_n": sign_n}
 
 
 # --------------------------------------------------------------------------
@@ -506,25 +533,41 @@ def draw(path):
     lanes.update(draw_bank(dac, RIGHT_BANK, array_right + 1.6))
 
     # ----------------------------------------------------------------------
-    # Steering rows: bits 3 to 0, then bit 4 over them
+    # Steering pairs over the array, bit 4 lowest
     # ----------------------------------------------------------------------
 
-    top_a = steering_row(dac, "A", (3, 2, 1, 0), ROW_A,
-                         ("bus", "dump", "threshold", "trim3", "trim2", "trim1", "trim0"))
-    tie_b = dac.tie(LEFT_EDGE + 0.5, RIGHT_EDGE - 0.5, top_a + 0.6)
-    top_b = steering_row(dac, "B", (4,), tie_b[3] + 2.28, ("bus", "dump", "threshold", "trim4"))
+    lines = {}
+    ties = [dac.unit_tie]
+    y = UNIT_TIE + 1.0 + ROW_GAP
+    for group in STEERING:
+        for bit in group:
+            y = steering_pair(dac, bit, y, lines) + ROW_GAP
+        ties.append(dac.tie(LEFT_EDGE + 0.5, RIGHT_EDGE - 0.5, y))
+        y += 1.0 + ROW_GAP
+
+    # dump line over the middle tie, out to the keep resistor
+    middle = (ties[1][1] + ties[1][3]) / 2
+    dac.add_track("dump", middle - TRACK / 2)
+
+    # tails down to their tracks over the units on Metal4
+    for bit in range(5):
+        net = "tail%d" % bit
+        width = strap(net, 4)
+        dac.riser(TAP_X[net], dac.tracks[net]["y"][0], lines[net][1], width)
+        dac.tap(net, TAP_X[net], width, 4)
 
     # ----------------------------------------------------------------------
-    # Sign switches, inverters at the left end
+    # Sign switches, inverters at their left
     # ----------------------------------------------------------------------
 
-    tie_c = dac.tie(LEFT_EDGE + 0.5, RIGHT_EDGE - 0.5, top_b + 0.6)
+    tie_c = ties[-1]
     y_c = tie_c[3] + 2.28
-    sign_width = row_width(["sign_p"])
-    row_c, bar_c = draw_row(dac, ["sign_p", "sign_n"], -SIGN_GAP / 2 - sign_width, y_c, SIGN_GAP)
-    dac.rect(METAL[2], row_c["sign_p"]["sources"][0], bar_c[0], row_c["sign_n"]["sources"][1], bar_c[1])
+    signs = sign_pair(dac, y, lines)
 
-    y = y_c + 12.4
+    # bus from every on row up to the sign sources on Metal4
+    dac.riser(TAP_X["bus"], lines["bus"][0], lines["bus"][1], strap("bus", 4))
+
+    y = y_c + 9.6
     dac.add_track("emitter_p", y)
     dac.add_track("emitter_n", y)
     dac.add_track("select_n", y + TRACK_STEP)
@@ -532,20 +575,14 @@ def draw(path):
     dac.add_track("trim_sign", y_c + 2.5)
     dac.add_track("logic_rail", y_c + 6.0)
 
-    # bus from both steering rows up to the sign sources
-    width = strap("bus", 4)
-    dac.stack(X_BUS - width / 2, bar_c[0], X_BUS + width / 2, bar_c[1], 2, 4)
-    dac.riser(X_BUS, dac.tracks[("A", "bus")]["y"][0], bar_c[1], width)
-    for row in ("A", "B"):
-        dac.tap((row, "bus"), X_BUS, width, 4)
-
-    # sign gates: p leaves beside the inverters, n into the middle gap
-    for name, reach in (("sign_p", 0.9), ("sign_n", SIGN_GAP / 2)):
-        x, pad = dac.gate_exit(row_c[name], reach)
-        dac.rise(SIGN_GATES[name], x, pad[1])
+    # sign gates up to the select tracks, the lower one further out
+    for name, reach in (("sign_p", GATE_REACH + 1.0), ("sign_n", GATE_REACH)):
+        pad = dac.row_gate(signs[name], reach)
+        dac.stack(*pad, 1, 2)
+        dac.rise(SIGN_GATES[name], (pad[0] + pad[2]) / 2, pad[1])
 
     # inverters: nmos along the row foot, pmos over its drain end
-    x_inv2 = row_c["sign_p"]["activ"][0] - 11.3
+    x_inv2 = ROW_LEFT - 13.8
     outputs = {}
     for name, x0 in (("inv1", x_inv2 - 10.0), ("inv2", x_inv2)):
         nmos = dac.device("invn", x0, y_c + 1.0, bar_end=x0 + 7.6)
@@ -653,8 +690,10 @@ def draw(path):
         x, y, pins = units[name]
         xe = x - side(name) * 0.5
         width = strap(key, 2)
-        bar = row_c["sign" + key[-2:]]["drain_bar"]
-        dac.rect(METAL[2], xe - width / 2, bar[1], xe + width / 2, pins["E"][3])
+        drains = signs["sign" + key[-2:]]["own"]
+        for band in drains:
+            dac.strip_tap(band, xe, width, 2)
+        dac.rect(METAL[2], xe - width / 2, drains[0][0], xe + width / 2, pins["E"][3])
         dac.tap(key, xe, width, 2)
 
     # diode from vcc, its emitter over to the upper dump collector
@@ -669,15 +708,14 @@ def draw(path):
     dac.rect(METAL[2], x + 0.6 - width / 2, y + 3.2 - width, X_DUMP + 0.4, y + 3.2)
     dac.rect(METAL[2], X_DUMP - 0.4, target[1], X_DUMP + 0.4, y + 3.2)
 
-    # lower dump emitter down the dump riser to both steering rows
+    # lower dump emitter down the dump line through every off row
     x, y, pins = units["dump_lower"]
-    xe = x + 0.5
+    xe = TAP_X["dump"]
     width = strap("dump", 4)
     dac.rect(METAL[2], xe - 0.3, y - 2.1, xe + 0.3, pins["E"][3])
     dac.stack(xe - width / 2, y - 2.1, xe + width / 2, y - 2.1 + width, 2, 4)
-    dac.riser(xe, y - 2.1, dac.tracks[("A", "dump")]["y"][0], width)
-    for row in ("A", "B"):
-        dac.tap((row, "dump"), xe, width, 4)
+    dac.riser(xe, y - 2.1, lines["dump"][0], width)
+    dac.tap("dump", xe, width, 4)
 
     # followers: collectors, emitters onto the base tracks, bases to the taps
     x, y, pins = units["follow_up"]
@@ -743,9 +781,10 @@ def draw(path):
         dac.riser(x, y, y_end, width)
         return x
 
-    x = lane("threshold", dac.tracks[("B", "threshold")]["y"][1])
-    for row in ("A", "B"):
-        dac.tap((row, "threshold"), x, 0.6, 4)
+    keys = [("threshold", bit) for bit in range(5)]
+    x = lane("threshold", max(dac.tracks[key]["y"][1] for key in keys))
+    for key in keys:
+        dac.tap(key, x, 0.6, 4)
 
     x = lane("logic_rail", dac.tracks["logic_rail"]["y"][1])
     dac.tap("logic_rail", x, 0.6, 4)
@@ -759,9 +798,8 @@ def draw(path):
         dac.riser(x, landing[1], dac.tracks[key]["y"][1], 0.6)
         dac.tap(key, x, 0.6, 4)
 
-    x = lane("dump", dac.tracks[("B", "dump")]["y"][1])
-    for row in ("A", "B"):
-        dac.tap((row, "dump"), x, 0.6, 4)
+    x = lane("dump", dac.tracks["dump"]["y"][1])
+    dac.tap("dump", x, 0.6, 4)
 
     x = lane("base_lower", base_lower["y"][1])
     dac.tap("base_lower", x, 0.6, 4)
@@ -783,11 +821,9 @@ def draw(path):
     # Pins on the left edge, vss spines at both edges
     # ----------------------------------------------------------------------
 
-    for key, net in (("iptat", "iptat"), (("A", "trim3"), "trim3"), (("A", "trim2"), "trim2"),
-                     (("A", "trim1"), "trim1"), (("A", "trim0"), "trim0"), (("B", "trim4"), "trim4"),
-                     ("trim_sign", "trim_sign")):
-        dac.reach(key, LEFT_EDGE)
-        y1, y2 = dac.tracks[key]["y"]
+    for net in ("iptat", "trim4", "trim3", "trim2", "trim1", "trim0", "trim_sign"):
+        dac.reach(net, LEFT_EDGE)
+        y1, y2 = dac.tracks[net]["y"]
         dac.label(net, 3, LEFT_EDGE, y1, LEFT_EDGE + 1.0, y2)
 
     dac.draw_tracks()
@@ -797,7 +833,7 @@ def draw(path):
         x2 = x1 + spine
         dac.rect(METAL[4], x1, RAIL[0], x2, ground[1])
         dac.stack(x1, RAIL[0], x2, RAIL[1], 1, 4)
-        for tie in (dac.unit_tie, tie_b, tie_c):
+        for tie in ties:
             dac.stack(x1, tie[1], x2, tie[3], 1, 4)
         dac.stack(x1, ground[0] + 0.2, x2, ground[1] - 0.2, 1, 4)
 
