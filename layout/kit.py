@@ -131,8 +131,11 @@ class Canvas:
     def tap(self, kind, w, l):
         return self.pcell(kind, w="%gu" % w, l="%gu" % l)
 
-    def place(self, cell, x, y, mirror=False):
-        if mirror:
+    def place(self, cell, x, y, mirror=False, turn=None):
+        # turn is a pya.Trans code, R90 or M45 for a resistor on its side
+        if turn is not None:
+            trans = pya.Trans(turn, snap(x), snap(y))
+        elif mirror:
             trans = pya.Trans(pya.Trans.M0, snap(x), snap(y))
         else:
             trans = pya.Trans(snap(x), snap(y))

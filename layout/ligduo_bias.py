@@ -74,12 +74,6 @@ class Bias(Canvas):
         kind, width, length = SIZES[name]
         return self.resistor(kind, width, length)
 
-    def place_turned(self, cell, x, y):
-        # a quarter turn, which kit.place does not offer
-        trans = pya.Trans(pya.Trans.R90, snap(x), snap(y))
-        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
-        return trans
-
     def vias(self, net, level, x1, y1, x2, y2):
         count = self.via_array(level, x1, y1, x2, y2)
         if count * VIA_CURRENT < NET_CURRENT[net]:
@@ -126,7 +120,7 @@ def draw(path):
     # It only sets the reference's Vce, so it may lie across the units.
     cell = bias.resistor_cell("xrcref")
     length = SIZES["xrcref"][2]
-    trans = bias.place_turned(cell, length / 2, row_top + TURNED_GAP - cell.bbox().left / 1000)
+    trans = bias.place(cell, length / 2, row_top + TURNED_GAP - cell.bbox().left / 1000, turn=pya.Trans.R90)
     left, right = sorted(bias.pins(cell, trans, PIN[1]), key=lambda box: box[0])
     turned = cell.bbox().transformed(trans)
     channel = (row_top + CHANNEL[0], row_top + CHANNEL[1])
