@@ -227,3 +227,84 @@ seeds of the trim_range bench at 27 C and 3.3 V as a schematic, where the
 present core gave 3.26 mV on the same seeds. Its gain at tt as a schematic
 was 6.66 and 6.82 dB. The fix is that core, drawn again and with its coils
 tuned on the extraction, and it has not been made.
+
+20. Dummy units at zero current
+-------------------------------
+
+The extracted core's row-end dummies had all four terminals on vss. A unit
+with no current leaves the self-heating network of the kit's VBIC model
+without an operating point ("the temperature limiting function received
+NaN"), and on two fast-process seeds of the offset run (27 and 47, 27 C, 3.3
+V) every operating-point method then failed at a dummy. A bench of one
+npn13G2 showed the same at zero bias and at reverse bias, and none at 9 nA
+of forward current. Each dummy is now a diode, collector and base joined,
+fed with the other dummies of its side from VCC through 260 kohm of rhigh,
+about 1 uA a dummy. The rshunt and gmin options are gone from every
+configuration. The first drawing of the tie strapped the left follower-row
+dummy across the follower sink resistor's pad, which LVS found as ep shorted
+to the dummy net, so that row now straps out beside its base.
+
+21. Trim step per LSB at the slow process with fast passives
+------------------------------------------------------------
+
+With 3 ohm rsil coil feet the output step of the trim reading was 221 uV at
+tt but 110 uV on the slow process with fast passives (27 C, 3.3 V, nominal),
+because the fast rsil lowers the feet and the slow HBTs lower the core's DC
+curvature and the buffer's DC gain. Scratch DC operating points outside CI,
+at codes 0 and 1 on each process, put the reading at 4 ohm feet (l = 9.5 um)
+at 284, 228, 344 and 141 uV on the typical, slow, fast and slow-with-fast-
+passives processes. The wider rectified offset under drive cost no gain: the
+tran bench at slow_hot_fastpassives (core extracted, other blocks as
+schematics) gave 2.22 and 0.56 dB against 2.14 and 0.49 dB before.
+
+22. Model drive and tank under swing
+------------------------------------
+
+Block runs at -15, -10, -5 and 0 dBm showed why the one-pole model read 5.8
+to 8.1 dB high at -15 dBm. The tanh-squared core with the DC sweep's scale
+and the taps' small-signal drive gave 1.47 mA of 2f0 current at -15 dBm
+where the core gives 0.77 mA, and 2.6 mA at 0 dBm against 4.5 mA. The core
+tank also retunes with its swing: at 81 GHz the collector impedance rises
+from 62 to 149 ohm between -15 and 0 dBm, because the buffer pair's input
+conductance and diffusion capacitance fall as it switches. The model now
+takes the RF drive from the 2f0 currents at the four levels through a shelf
+in the taps (DC whole, so the trim reading keeps its scale), models the
+buffer input as an admittance that follows the pair's transconductance, and
+fits the buffer as a limiter ahead of a second pole. A first fit of the tank
+with all six of its values free ended in a different valley on each start.
+The fit now takes the tank at rest from the small-signal run, finds the
+switched shares of its conductance and capacitance from the swings, and then
+frees all six, in units of the tank at rest, because least_squares treats
+any value within 1e-10 of a bound as lying on it.
+
+23. Trim DAC drawing
+--------------------
+
+LVS read an rhigh drawn with three bends and l = 75 um as 303.5 um against
+300 um, because the PCell's l is one stripe, so the schematic now gives
+each bent resistor the PCell's l and b, chosen so that the kit model's
+effective length equals the first cut's straight one. The MOS PCells leave
+their fingers uncontacted, and a poly strap drawn from the Activ edge came
+0.035 um from the source and drain contacts, so multi-finger straps start
+0.18 um above the Activ. DRC also found Via1 pairs at the cascode mid nodes
+without Metal2 end enclosure, end pads of a once-bent rhigh 0.22 um apart,
+a TopVia1 pad 0.08 um from a select track, and Via2 landings of base_upper
+too close together, each mended in the drawing.
+
+24. Output buffer drawing
+-------------------------
+
+The first drawing put 18.9 and 17.5 fF on the collectors and cost 0.85 to
+0.95 dB at the slow hot corners. TopMetal1 lanes 1.64 um apart coupled 4.4
+fF between outp and outn, the emitter bus ran under them, and every unit
+had a full via stack, whose edge fringe the extraction counts on every
+level. The pair was drawn again at 5.8 um pitch with near and far lanes on
+Metal3 and Metal5, 2 um apart, collector vias lifted off the emitter and
+shorter risers, which gave 9.6 and 9.7 fF. The coupling between the two
+collectors then stayed at 2.5 to 3.4 fF until the two sides' metal was
+kept about 2 um apart (1.35 fF). LVS found three shorts on the way (the
+coil-return supply pads on the tail dummies' ground stacks, a coil-return
+foot pad on the MIM bottom plate, and the emitter columns across the dummy
+feed), and DRC found overlapping via arrays and pSD gaps under 0.31 um.
+A last rating pass widened the pair's Metal1 collector skirt for 1.25 mA a
+unit and moved the 5 mA emitter feed off Metal4 alone.
