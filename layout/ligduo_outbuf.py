@@ -67,6 +67,10 @@ TOP          = VSS_BAND[1]
 BAND_HALF    = 41.5
 VCC_HALF     = 46.1
 
+# base divider halves on their sides along the bottom edge
+DIVIDER_X    = 5.2
+DIVIDER_Y    = 0.2
+
 MIM_INNER    = 51.5
 MIM_STRAP    = (Y_TAIL - 7.0, Y_TAIL - 5.8)
 CCS_INNER    = 92.5
@@ -181,11 +185,14 @@ EB_BUS       = (-0.85, 0.45)
 SINGLE       = 0.65
 EB_EXIT      = (22.5, 23.9)
 
-# base via just under the bar, near and far tracks, inn's run under the far track
+# Base wiring, centre lines of the tracks under the row. The base current is
+# tens of uA, so every base wire is drawn at the 0.2 um minimum and widens
+# only where a via lands.
 BASE_PAD     = (-1.95, -1.55)
-TRACK_NEAR   = (-2.4, -2.0)
-TRACK_FAR    = (-4.8, -4.4)
-TRACK_LOW    = (-6.4, -6.0)
+BASE_WIDTH   = 0.2
+TRACK_NEAR   = -2.4
+TRACK_FAR    = -4.4
+TRACK_LOW    = -6.4
 PIN_X        = 3.3
 
 
@@ -273,53 +280,58 @@ def draw_pair(buffer):
 
 def draw_bases(buffer, xs, bases):
     # Near and far tracks swap sides between inp and inn, so both nets run
-    # nearly the same lengths; inn drops under the far track on Metal2.
+    # nearly the same lengths. inn climbs past the inp far run on its pin's
+    # Metal5 riser.
     y = Y_PAIR
-    spans = {}
+    half = BASE_WIDTH / 2
+
+    def land(x, height, low, high):
+        buffer.stack(x - 0.2, y + height - 0.2, x + 0.2, y + height + 0.2, low, high)
+
+    def run(height, x1, x2):
+        buffer.rect(METAL[3], x1, y + height - half, x2, y + height + half)
+
+    def rise(x, height1, height2, level):
+        low, high = sorted((height1, height2))
+        buffer.rect(METAL[level], x - half, y + low, x + half, y + high)
+
+    # stubs on Metal2 from a via under each bar down to its own track
+    pad = sum(BASE_PAD) / 2
     for j, bar in bases.items():
         x = xs[j]
         net = "inp" if PAIR_ROW[j] == "P" else "inn"
         near = (x < 0) == (net == "inp")
-        track = TRACK_NEAR if near else TRACK_FAR
+        height = TRACK_NEAR if near else TRACK_FAR
         buffer.rect(METAL[1], x - 0.2, y + BASE_PAD[0], x + 0.2, bar[3])
-        buffer.stack(x - 0.2, y + BASE_PAD[0], x + 0.2, y + BASE_PAD[1], 1, 2)
-        buffer.rect(METAL[2], x - 0.2, y + track[0], x + 0.2, y + BASE_PAD[1])
-        buffer.rect(METAL[2], x - 0.2, y + track[0], x + 0.2, y + track[1])
-        buffer.via_array(2, x - 0.2, y + track[0], x + 0.2, y + track[1])
-        key = (net, "near" if near else "far")
-        spans[key] = buffer.span(spans.get(key), x - 0.2, x + 0.2)
+        land(x, pad, 1, 2)
+        rise(x, pad, height, 2)
+        land(x, height, 2, 3)
 
-    def track(level, x1, x2):
-        buffer.rect(METAL[3], x1, y + level[0], x2, y + level[1])
+    # inp: near run, a drop beside its pin, far run to its outer unit
+    run(TRACK_NEAR, xs[0] - 0.2, xs[3] + half)
+    rise(xs[3], TRACK_FAR - half, TRACK_NEAR + half, 3)
+    run(TRACK_FAR, -PIN_X - 0.2, xs[6] + 0.2)
 
-    # inp: near on the left, a drop beside its pin, far run to the right
-    near = spans[("inp", "near")]
-    far = spans[("inp", "far")]
-    drop = (xs[3] - 0.2, xs[3] + 0.2)
-    track(TRACK_NEAR, near[0] - 1.0, drop[1])
-    buffer.rect(METAL[3], drop[0], y + TRACK_FAR[0], drop[1], y + TRACK_NEAR[1])
-    track(TRACK_FAR, -PIN_X - 0.31, far[1])
+    # Fill between the pin landing and the drop, whose 0.1 um gap is a notch.
+    buffer.rect(METAL[3], -PIN_X, y + TRACK_FAR - 0.2, xs[3] + half, y + TRACK_FAR + 0.2)
 
-    # inn: near on the right, a Metal2 drop past the inp run, low run to the left
-    near = spans[("inn", "near")]
-    far = spans[("inn", "far")]
-    drop = (xs[4] - 0.15, xs[4] + 0.15)
-    track(TRACK_NEAR, xs[4] - 0.2, near[1] + 1.0)
-    buffer.rect(METAL[2], drop[0], y + TRACK_LOW[0], drop[1], y + TRACK_NEAR[1])
-    buffer.via_array(2, drop[0] - 0.05, y + TRACK_NEAR[0], drop[1] + 0.05, y + TRACK_NEAR[1])
-    buffer.via_array(2, drop[0] - 0.05, y + TRACK_LOW[0], drop[1] + 0.05, y + TRACK_LOW[1])
-    track(TRACK_LOW, far[1] - 0.4, PIN_X + 0.31)
-    buffer.rect(METAL[3], far[1] - 0.4, y + TRACK_LOW[0], far[1], y + TRACK_FAR[1])
-    track(TRACK_FAR, far[0], far[1])
+    # inn: near run, low run under the inp far run, far run over its own
+    # units
+    run(TRACK_NEAR, xs[4] - 0.2, xs[7] + 0.2)
+    run(TRACK_LOW, xs[2] - half, PIN_X + 0.2)
+    rise(xs[2], TRACK_LOW - half, TRACK_FAR + half, 3)
+    run(TRACK_FAR, xs[1] - 0.2, xs[2] + 0.2)
 
-    # pins on TopMetal1 at the bottom edge, one TopVia1 down to Metal5
-    for net, x, land in (("inp", -PIN_X, TRACK_FAR), ("inn", PIN_X, TRACK_LOW)):
-        half = TOP_WIDTH / 2
-        buffer.rect(METAL[6], x - half, 0.0, x + half, TOP_WIDTH)
-        buffer.rect(METAL[5], x - 0.31, 0.51, x + 0.31, y + land[1])
-        buffer.via_array(5, x - half, 0.0, x + half, TOP_WIDTH)
-        buffer.stack(x - 0.31, y + land[0], x + 0.31, y + land[1], 3, 5)
-        buffer.label(net, 6, x - half, 0.0, x + half, TOP_WIDTH)
+    # pins on TopMetal1 at the bottom edge, one TopVia1 down to a Metal5 riser
+    for net, x, heights in (("inp", -PIN_X, (TRACK_FAR,)), ("inn", PIN_X, (TRACK_LOW, TRACK_NEAR))):
+        width = TOP_WIDTH / 2
+        buffer.rect(METAL[6], x - width, 0.0, x + width, TOP_WIDTH)
+        buffer.rect(METAL[5], x - 0.31, 0.51, x + 0.31, 1.13)
+        buffer.via_array(5, x - width, 0.0, x + width, TOP_WIDTH)
+        rise(x, 0.51 - y, max(heights), 5)
+        for height in heights:
+            land(x, height, 3, 5)
+        buffer.label(net, 6, x - width, 0.0, x + width, TOP_WIDTH)
 
 
 # --------------------------------------------------------------------------
@@ -417,20 +429,20 @@ def draw_tail(buffer):
 # --------------------------------------------------------------------------
 
 def draw_dividers(buffer):
-    # Both halves lie on their sides beyond the pair's base tracks, just under
-    # the row-end dummies, the pair end by the outermost base and the divider
-    # end at the cascode channel.
+    # Both halves lie on their sides along the bottom edge, the pair end beside
+    # its input pin and the divider end run out to the cascode channel.
     cell = buffer.resistor_cell("xrcsp")
     for side, code in ((-1, pya.Trans.R90), (1, pya.Trans.M45)):
-        trans = buffer.rotated(cell, side * 21.58, Y_PAIR - 5.3, code)
+        trans = buffer.rotated(cell, side * DIVIDER_X, DIVIDER_Y, code)
         pins = sorted(buffer.pins(cell, trans, (8, 2)), key=lambda b: side * b[0])
         inner, outer = pins
 
-        # pair end up to the near base track on Metal3
+        # pair end onto the pin's Metal5
         x1, x2 = (inner[0], inner[0] + 0.4) if side < 0 else (inner[2] - 0.4, inner[2])
         middle = (inner[1] + inner[3]) / 2
-        buffer.stack(x1, middle - 0.2, x2, middle + 0.2, 1, 3)
-        buffer.rect(METAL[3], x1 + 0.05, middle - 0.2, x2 - 0.05, Y_PAIR + TRACK_NEAR[1])
+        buffer.stack(x1, middle - 0.2, x2, middle + 0.2, 1, 5)
+        strap = sorted((side * PIN_X, x2 if side < 0 else x1))
+        buffer.rect(METAL[5], strap[0], middle - 0.2, strap[1], middle + 0.2)
 
         # divider end onto the cascode channel
         pad = (outer[0] - 0.3, outer[2]) if side < 0 else (outer[0], outer[2] + 0.3)
