@@ -87,12 +87,6 @@ class Buffer(Canvas):
     # Placement helpers
     # ----------------------------------------------------------------------
 
-    def rotated(self, cell, x, y, code):
-        # a resistor on its side, R90 on the left and its mirror M45 on the right
-        trans = pya.Trans(code, int(round(x * 1000)), int(round(y * 1000)))
-        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
-        return trans
-
     def resistor_cell(self, name):
         kind, w, l, bends = SIZES[name]
         return self.resistor(kind, w, l, bends)
@@ -433,7 +427,7 @@ def draw_dividers(buffer):
     # its input pin and the divider end run out to the cascode channel.
     cell = buffer.resistor_cell("xrcsp")
     for side, code in ((-1, pya.Trans.R90), (1, pya.Trans.M45)):
-        trans = buffer.rotated(cell, side * DIVIDER_X, DIVIDER_Y, code)
+        trans = buffer.place(cell, side * DIVIDER_X, DIVIDER_Y, turn=code)
         pins = sorted(buffer.pins(cell, trans, (8, 2)), key=lambda b: side * b[0])
         inner, outer = pins
 
@@ -483,7 +477,7 @@ def draw_supplies(buffer):
     # coil returns on their sides beside the foot MIMs, across the vcc band
     cell = buffer.resistor_cell("xrdcp")
     for side, code, net in ((-1, pya.Trans.R90, "footn"), (1, pya.Trans.M45, "footp")):
-        trans = buffer.rotated(cell, side * 45.59, TOP - 10.2, code)
+        trans = buffer.place(cell, side * 45.59, TOP - 10.2, turn=code)
         pins = sorted(buffer.pins(cell, trans, (8, 2)), key=lambda b: side * b[0])
         inner, outer = pins
 
@@ -588,7 +582,7 @@ def draw_bypass(buffer):
         buffer.rect(METAL[5], min(near, far), TOP - 6.0, max(near, far), TOP - 2.0)
 
     leg = buffer.resistor_cell("xrcsb")
-    trans = buffer.rotated(leg, CCS_INNER - 0.39, 1.8, pya.Trans.M45)
+    trans = buffer.place(leg, CCS_INNER - 0.39, 1.8, turn=pya.Trans.M45)
     low, high = sorted(buffer.pins(leg, trans, (8, 2)), key=lambda b: b[0])
 
     # cascode end onto the riser, vss end up to the right half's bottom plate
