@@ -30,12 +30,14 @@ xdac    vcc vss iptat trim_sign trim4 trim3 trim2 trim1 trim0 qp qn  ligduo_trim
 * Coils
 * --------------------------------------------------------------------------
 
-* Both coils were set by the large-signal transient with the core extracted.
-* 50 pH and 115 pH hold the band edges within 0.5 dB at tt, where 55 pH and
-* 100 pH lost 0.7 dB at 81 GHz at the slow hot corner and took the buffer
-* pair to 1.47 V Vce at -40 C, 3.465 V.
-xlcp    colp   cfootp  ligduo_coil  l=50p
-xlcn    coln   cfootn  ligduo_coil  l=50p
+* Both coils were set by the large-signal transient with every block
+* extracted. The drawn buffer's bases tuned the core tank down, and 50 pH
+* then gave 7.7 and 6.4 dB at tt and -0.4 dB at 81 GHz at the slow hot
+* corner with fast passives. 45 pH holds both band edges at 7.1 dB at tt
+* and gives 1.5 and 0.1 dB at that corner. The buffer's 115 pH was set on
+* the extracted core and stays.
+xlcp    colp   cfootp  ligduo_coil  l=45p
+xlcn    coln   cfootn  ligduo_coil  l=45p
 xlbp    outp   bfootp  ligduo_coil  l=115p
 xlbn    outn   bfootn  ligduo_coil  l=115p
 
