@@ -107,10 +107,9 @@ model-sweep: $(STAMP) layout model
 	$(PYTHON) -m ligduo.sweep band --card doc/model_card.inc --osdi build/model/ligduo.osdi \
 	    --work build/model-sweep --out doc/model_sweep.csv | tee build/model-sweep.log
 
-# The macro area from the drawn core's sign-off figure and the device areas
-# of the blocks not drawn yet.
+# The macro area from the drawn blocks' sign-off figures and the coils.
 area: $(STAMP)
-	$(PYTHON) -m ligduo.area build/signoff/ligduo_core/report.json
+	$(PYTHON) -m ligduo.area $(BLOCKS:%=build/signoff/%/report.json)
 
 pin-sweep: $(STAMP) layout model
 	signoff sim $(CONFIG) pin_sweep --corner tt --out build/pin-sweep

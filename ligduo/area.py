@@ -1,38 +1,17 @@
 # ==========================================================================
-# area.py   macro area from the drawn core and device areas
+# area.py   macro area from the drawn blocks and the coils
 # ==========================================================================
 
 import json
 import math
 import pathlib
-import re
 import sys
 
-from ligduo.netlist import number
-
-ROOT    = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS  = ("ligduo_core", "ligduo_outbuf", "ligduo_bias", "ligduo_trimdac")
-HBT_UM2 = 6.6 * 6.6          # one npn13G2 unit at the core's RF pitch
-COILS   = (50e-12, 50e-12, 115e-12, 115e-12)
+COILS   = (45e-12, 45e-12, 115e-12, 115e-12)
 TRACE_M = 5e-6               # coil trace width
 KEEP_M  = 15e-6              # clearance round each coil
 MU0     = 4e-7 * math.pi
-
-
-def device_area(path):
-    """Sum of device footprints in um2: HBT units, resistor and capacitor bodies, MOS gates."""
-    total = 0.0
-    for line in pathlib.Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        params = dict(re.findall(r"(\w+)=(\S+)", line.lower()))
-        kinds = [word.lower() for word in words if "=" not in word]
-        if "npn13g2" in kinds:
-            total += HBT_UM2 * number(params.get("nx", "1"))
-        elif {"rppd", "rsil", "rhigh", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos"} & set(kinds):
-            total += number(params["w"]) * number(params["l"]) * 1e12
-    return total
 
 
 def coil_side_m(inductance):
@@ -45,23 +24,37 @@ def coil_side_m(inductance):
     return 2 * radius + TRACE_M + 2 * KEEP_M
 
 
+def drawn_areas(reports):
+    """Area of each drawn block from its sign-off report, every block exactly once."""
+    areas = {}
+    for path in reports:
+        figures = json.loads(pathlib.Path(path).read_text())["figures"]
+        found = [block for block in BLOCKS if f"{block}.area_um2" in figures]
+        if len(found) != 1:
+            raise ValueError(f"{path}: no single drawn block's area")
+        if found[0] in areas:
+            raise ValueError(f"{path}: {found[0]} given twice")
+        areas[found[0]] = float(figures[f"{found[0]}.area_um2"])
+    missing = [block for block in BLOCKS if block not in areas]
+    if missing:
+        raise ValueError(f"no area for {', '.join(missing)}")
+    return areas
+
+
 def main(argv):
-    report = json.loads(pathlib.Path(argv[1]).read_text())
-    drawn = float(report["figures"]["ligduo_core.area_um2"])
-    areas = {block: device_area(ROOT / "circuits" / f"{block}.sp") for block in BLOCKS}
-    factor = drawn / areas["ligduo_core"]
-    print(f"drawn core {drawn:.0f} um2 over {areas['ligduo_core']:.0f} um2 of devices: factor {factor:.2f}")
-    total = drawn
-    for block in BLOCKS[1:]:
-        estimate = areas[block] * factor
-        total += estimate
-        print(f"{block}: {areas[block]:.0f} um2 of devices, estimated {estimate:.0f} um2")
+    areas = drawn_areas(argv[1:])
+    for block in BLOCKS:
+        print(f"{block}: {areas[block]:.0f} um2, drawn")
     coils = sum(coil_side_m(value) ** 2 for value in COILS) * 1e12
-    total += coils
-    print(f"four coils with {KEEP_M * 1e6:.0f} um clearance: {coils:.0f} um2")
-    print(f"macro estimate: {total:.0f} um2")
+    print(f"four coils of {', '.join(f'{value * 1e12:g}' for value in COILS)} pH, one-turn loops with "
+          f"{KEEP_M * 1e6:.0f} um clearance: {coils:.0f} um2, estimated")
+    print(f"macro: {sum(areas.values()) + coils:.0f} um2")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    try:
+        sys.exit(main(sys.argv))
+    except (OSError, ValueError, KeyError) as error:
+        print(f"area: {error}", file=sys.stderr)
+        sys.exit(1)
