@@ -178,6 +178,7 @@ def tank_swing(freq, current, rpeak, fc, q, rdc, gin, cin, vsw):
 
 
 TANK_NAMES = ("rpeak", "fc", "q", "gin", "cin", "vsw")
+COIL_Q     = 15     # the lumped coils' own Q, which no loaded tank exceeds
 
 
 def tank(freq, impedance, swing_freq, current, swing, rdc) -> dict[str, float]:
@@ -246,7 +247,7 @@ def tank(freq, impedance, swing_freq, current, swing, rdc) -> dict[str, float]:
     unit = numpy.array([r0, f0, q0, 1 / r0, c0, 1.0])
     start = numpy.array(split(best.x)) / unit
     low = numpy.array([2 * rdc / r0, 0.3, 0.1 / q0, 0.0, 0.0, 0.005])
-    high = numpy.array([1e4, 3.0, 1e4 / q0, 10.0, 10.0, 2.0])
+    high = numpy.array([1e4, 3.0, COIL_Q / q0, 10.0, 10.0, 2.0])
     final = least_squares(lambda x: polish(x * unit), numpy.clip(start, low, high), bounds=(low, high))
     if not final.success:
         raise ValueError(f"core tank fit failed: {final.message}")
