@@ -164,7 +164,64 @@ supply and temperature ranges. The table lists its three findings.
        signoff post.
      - .ci/run runs ``make`` once before ``make test`` on its clean clone.
 
-3. Checked and found sound
+3. Review of the second landing
+-------------------------------
+
+The drawn core, the five-corner run, the model and the datasheet were read
+as netlists and waveforms and run from a clean clone with seeds and
+crossings that the project's runs never use. The table lists the four
+findings. W1 to W3 are fixed in this drawing of the macro; W4 is the next
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The extracted core's dummy units had all four terminals on vss. Two
+       of ten unseen draws at fast_hot failed their operating point at a
+       dummy, and the 50-seed offset run lost two seeds the same way.
+     - high
+     - Every HBT dummy is a diode at about 1 uA, fed from VCC through one
+       rhigh a side, in the core and in the drawn buffer. The rshunt and
+       gmin options are gone (Design failures, section 20).
+     - make offset-mc at tt, slow_cold and fast_hot, 50 seeds each, every
+       seed converging (doc/offset.rst); the suppression rows.
+   * - W2
+     - The trim reading's step per LSB was 99.5 uV on the slow process with
+       fast passives, under the 100 uV row, which judged tt alone.
+     - medium
+     - The coil-foot rsil resistors grew from 3 to 4 ohm (section 21), and
+       trim_step and trim_step_driver are judged at every corner's process.
+     - trim_step and trim_step_driver at the five corners.
+   * - W3
+     - The model was one pole of Q 27 behind a limiter, fitted in
+       compression, and read 5.8 and 8.1 dB high at -15 dBm.
+     - medium
+     - The core's RF drive, the core tank with the buffer input that
+       switches away under swing, and the buffer as a limiter ahead of a
+       second pole are fitted from block runs at -15, -10, -5 and 0 dBm
+       and from small-signal runs at rest, with the tank's Q held to the
+       coils' 15 (section 22).
+     - model_gain rows; make pin-sweep, -15 to 0 dBm at both band edges
+       (doc/pin_sweep.csv).
+   * - W4
+     - At slow_hot, 81 GHz, a held-out draw keeps 4.2 mV of f0 against 280
+       mV of 2f0 at the very code of least fundamental. The output's f0
+       phasor is a line in the code, and its part at right angles to the
+       DAC's direction is beyond any code and any DC reading.
+     - high
+     - Open. The device group and path that set it are to be found by
+       mismatch on one group at a time and cut by design.
+     - the suppression stretch rows (40 dBc) at every corner; a 50-seed
+       suppression run at slow_hot.
+
+4. Checked and found sound
 --------------------------
 
 The reviewers also worked through the sign of the trim and its injection

@@ -154,6 +154,25 @@ def unit_x(count, index):
     return (index - (count - 1) / 2) * PITCH
 
 
+def stacked_row(buffer, count, y, track, collector_half, emitter_edge, emitter_top):
+    # Each unit's collector drops onto the track below, its emitter steps
+    # aside and rises on Metal3 to emitter_top, and its base rises to the
+    # base track above the row.
+    xs = []
+    for k in range(count):
+        x = unit_x(count, k)
+        pins = buffer.unit(buffer.npn(), x, y, True)
+        xs.append(x)
+        buffer.rect(METAL[1], x - collector_half, track[0], x + collector_half, pins["C"][3])
+        buffer.stack(x - collector_half, track[0], x + collector_half, track[1], 1, 4)
+        buffer.rect(METAL[2], pins["E"][0], y - 0.7, x + emitter_edge, y + 0.7)
+        buffer.stack(x + 1.25, y - 0.7, x + emitter_edge, y + 0.7, 2, 3)
+        buffer.rect(METAL[3], x + 1.25, y - 0.7, x + emitter_edge, emitter_top)
+        buffer.rect(METAL[1], x - 0.2, pins["B"][1], x + 0.2, y + 2.2)
+        buffer.via_array(1, x - 0.2, y + 1.8, x + 0.2, y + 2.2)
+    return xs
+
+
 # --------------------------------------------------------------------------
 # Pair
 # --------------------------------------------------------------------------
@@ -337,24 +356,9 @@ def draw_cascode(buffer, bus):
     y = Y_CASCODE
     buffer.row_ends(count, y, True)
     track = (y - 2.6, y - 1.46)
-    xs = []
-    for k in range(count):
-        x = unit_x(count, k)
-        pins = buffer.unit(buffer.npn(), x, y, True)
-        xs.append(x)
-
-        # collector down onto the eb track, 10 vias a level for 2 mA
-        buffer.rect(METAL[1], x - 1.3, track[0], x + 1.3, pins["C"][3])
-        buffer.stack(x - 1.3, track[0], x + 1.3, track[1], 1, 4)
-
-        # emitter aside, then up on Metal3 to the ct track
-        buffer.rect(METAL[2], pins["E"][0], y - 0.7, x + 2.35, y + 0.7)
-        buffer.stack(x + 1.25, y - 0.7, x + 2.35, y + 0.7, 2, 3)
-        buffer.rect(METAL[3], x + 1.25, y - 0.7, x + 2.35, Y_TAIL - 1.46)
-
-        # base up to the cascode track
-        buffer.rect(METAL[1], x - 0.2, pins["B"][1], x + 0.2, y + 2.2)
-        buffer.via_array(1, x - 0.2, y + 1.8, x + 0.2, y + 2.2)
+    # collectors onto the eb track, 10 vias a level for 2 mA, emitters up
+    # to the ct track
+    xs = stacked_row(buffer, count, y, track, 1.3, 2.35, Y_TAIL - 1.46)
 
     # eb track, fed from both ends of the pair's emitter bus; each end brings
     # 5 mA to the first cascode unit on 1.39 um of Metal3 and Metal4
@@ -380,24 +384,8 @@ def draw_tail(buffer):
     buffer.row_ends(count, y, True)
     track = (y - 2.6, y - 1.46)
     etl = (y + 2.8, y + 3.8)
-    xs = []
-    for k in range(count):
-        x = unit_x(count, k)
-        pins = buffer.unit(buffer.npn(), x, y, True)
-        xs.append(x)
-
-        # collector down onto the ct track
-        buffer.rect(METAL[1], x - 1.0, track[0], x + 1.0, pins["C"][3])
-        buffer.stack(x - 1.0, track[0], x + 1.0, track[1], 1, 4)
-
-        # emitter aside, then up on Metal3 to the etl track
-        buffer.rect(METAL[2], pins["E"][0], y - 0.7, x + 1.95, y + 0.7)
-        buffer.stack(x + 1.25, y - 0.7, x + 1.95, y + 0.7, 2, 3)
-        buffer.rect(METAL[3], x + 1.25, y - 0.7, x + 1.95, etl[1])
-
-        # base up to the vbn track
-        buffer.rect(METAL[1], x - 0.2, pins["B"][1], x + 0.2, y + 2.2)
-        buffer.via_array(1, x - 0.2, y + 1.8, x + 0.2, y + 2.2)
+    # collectors onto the ct track, emitters up to the etl track
+    xs = stacked_row(buffer, count, y, track, 1.0, 1.95, etl[1])
 
     for level in (3, 4):
         buffer.rect(METAL[level], min(xs) - 1.0, track[0], max(xs) + 1.0, track[1])

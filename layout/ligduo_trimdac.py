@@ -210,19 +210,21 @@ class Dac(Canvas):
     # MOS devices
     # ----------------------------------------------------------------------
 
+    def spans(self, cell, trans, spec, across):
+        # placed extent of each shape on a layer, in x or, across, in y
+        found = set()
+        for shape in cell.shapes(self.layer(spec)).each():
+            box = shape.bbox().transformed(trans)
+            found.add((box.bottom / 1000, box.top / 1000) if across else (box.left / 1000, box.right / 1000))
+        return sorted(found)
+
     def device(self, name, x, y, bar_end=None):
         kind, w, l, fingers = MOS[name]
         cell = self.mos(kind, w, l, fingers)
         trans = self.place(cell, x, y)
-        strips = set()
-        for shape in cell.shapes(self.layer(METAL[1])).each():
-            box = shape.bbox().transformed(trans)
-            strips.add((box.left / 1000, box.right / 1000))
-        gates = set()
-        for shape in cell.shapes(self.layer(GATPOLY)).each():
-            box = shape.bbox().transformed(trans)
-            gates.add((box.left / 1000, box.right / 1000))
-        device = {"strips": sorted(strips), "gates": sorted(gates), "fingers": fingers,
+        strips = self.spans(cell, trans, METAL[1], across=False)
+        gates = self.spans(cell, trans, GATPOLY, across=False)
+        device = {"strips": strips, "gates": gates, "fingers": fingers,
                   "activ": self.outline(cell, trans, ACTIV)}
         device["gate"] = self.gate_strap(device, bar_end)
         return device
@@ -248,25 +250,19 @@ class Dac(Canvas):
         length = w / fingers
         cell = self.mos(kind, w, l, fingers)
         trans = self.place(cell, x + length, y, turn=pya.Trans.R90)
-        strips = set()
-        for shape in cell.shapes(self.layer(METAL[1])).each():
-            box = shape.bbox().transformed(trans)
-            strips.add((box.bottom / 1000, box.top / 1000))
-        gates = set()
-        for shape in cell.shapes(self.layer(GATPOLY)).each():
-            box = shape.bbox().transformed(trans)
-            gates.add((box.bottom / 1000, box.top / 1000))
+        strips = self.spans(cell, trans, METAL[1], across=True)
+        gates = self.spans(cell, trans, GATPOLY, across=True)
         activ = self.outline(cell, trans, ACTIV)
 
         # The kit draws 0.16 um of Metal1 on each strip, which holds only
         # 0.16 mA. Every strip is widened to 0.32 um over its whole length.
         bands = []
-        for y1, y2 in sorted(strips):
+        for y1, y2 in strips:
             middle = (y1 + y2) / 2
             band = (middle - 0.16, middle + 0.16)
             self.rect(METAL[1], activ[0], band[0], activ[2], band[1])
             bands.append(band)
-        return {"strips": bands, "gates": sorted(gates), "fingers": fingers, "activ": activ}
+        return {"strips": bands, "gates": gates, "fingers": fingers, "activ": activ}
 
     def row_gate(self, device, reach):
         # poly strap over the left finger ends, contacted, and a pad further left

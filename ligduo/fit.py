@@ -135,6 +135,14 @@ def core_rf(freq, amplitude, tone, vs, weight=None) -> dict[str, float]:
     return {"drive": drive, "ifs": ifs, "worst_db": _worst_db(result.fun / weight)}
 
 
+def _small_signal(freq, values):
+    freq = numpy.asarray(freq, dtype=float)
+    values = numpy.asarray(values, dtype=complex)
+    if freq.shape != values.shape or len(freq) < 3 or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("at least three finite small-signal points are needed")
+    return freq, values
+
+
 def _worst_db(log_errors):
     return float(numpy.max(numpy.abs(log_errors)) * 20 / math.log(10))
 
@@ -187,12 +195,9 @@ def tank(freq, impedance, swing_freq, current, swing, rdc) -> dict[str, float]:
     The swings are matched as the current that each needs, so no swing has
     to be solved for while fitting.
     """
-    freq = numpy.asarray(freq, dtype=float)
-    impedance = numpy.asarray(impedance, dtype=complex)
+    freq, impedance = _small_signal(freq, impedance)
     swing_freq, current = _finite_pair(swing_freq, current, 4)
     _, swing = _finite_pair(swing_freq, swing, 4)
-    if freq.shape != impedance.shape or len(freq) < 3 or not numpy.all(numpy.isfinite(impedance)):
-        raise ValueError("at least three finite small-signal points are needed")
     if numpy.any(swing <= 0) or numpy.any(current <= 0) or not (math.isfinite(rdc) and rdc > 0):
         raise ValueError("swings, currents and rdc must be positive")
     if len(numpy.unique(swing_freq)) < 2 or len(numpy.unique(current)) < 2:
@@ -277,12 +282,9 @@ BUFFER_NAMES = ("gain", "fc_out", "q_out", "vlim", "vlim_out")
 
 def buffer(freq, transfer, swing_freq, swing, output, gain_dc) -> dict[str, float]:
     """Buffer from its small-signal transfer and the output at the collector swings under drive."""
-    freq = numpy.asarray(freq, dtype=float)
-    transfer = numpy.asarray(transfer, dtype=complex)
+    freq, transfer = _small_signal(freq, transfer)
     swing_freq, swing = _finite_pair(swing_freq, swing, 3)
     _, output = _finite_pair(swing_freq, output, 3)
-    if freq.shape != transfer.shape or len(freq) < 3 or not numpy.all(numpy.isfinite(transfer)):
-        raise ValueError("at least three finite small-signal points are needed")
     if numpy.any(swing <= 0) or numpy.any(output <= 0) or not (math.isfinite(gain_dc) and gain_dc > 0):
         raise ValueError("swings, outputs and gain_dc must be positive")
     peak = float(numpy.max(numpy.abs(transfer)))
