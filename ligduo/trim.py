@@ -139,7 +139,10 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 -m ligduo.trim")
     parser.add_argument("--driver", choices=sorted(DRIVERS), default="none",
                         help="application driver on the input pins")
+    parser.add_argument("--reading", action="store_true",
+                        help="the production trim's readings alone, with no held-code transient")
     options = parser.parse_args()
+    hold = options.driver == "none" and not options.reading
 
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -170,7 +173,7 @@ def main():
     print(f"residual shift at code {code:+d}: {residual_v * 1e3:+.4f} mV")
     fingerprint = bench.difference(code)
 
-    if options.driver == "none":
+    if hold:
         # held code at the corner
         session.note(f"held code {code:+d} at {temp_c} C, {vdd} V")
         bench.set_code(code)
@@ -190,7 +193,7 @@ def main():
     print(f"code = {code}")
     print(f"residual_mv = {abs(residual_v) * 1e3:.4f}")
     print(f"step_uv = {step_v * 1e6:.2f}")
-    if options.driver == "none":
+    if hold:
         for band in INPUTS_HZ:
             print(f"suppression_{band}_dbc = {figures[band]['suppression_dbc']:.2f}")
     session.close()
