@@ -11,8 +11,10 @@ bench over 50 mismatch seeds with the process of CORNER (tt unless given),
 moved to 27 C and 3.3 V where the production trim runs, and summarises the
 vertices with ``python3 -m ligduo.offset``. The figures below come from
 ``make offset-mc CORNER=tt``, ``CORNER=slow_cold`` and ``CORNER=fast_hot``
-on the circuits of this commit, with the core extracted from its layout and
-the other blocks as schematics.
+on the circuits of this commit, with all four drawn blocks (core, output
+buffer, bias line and trim DAC) extracted from their layouts. No simulation
+option helps convergence: the rshunt and gmin options of the earlier runs
+are gone.
 
 1. Result
 ---------
@@ -25,32 +27,31 @@ offset. The three processes gave the following figures.
 Figure                                 tt               slow_cold        fast_hot
 =====================================  ===============  ===============  ===============
 MOS, HBT, resistors and capacitors     tt               ss, wcs          ff, bcs
-Seeds that converged                   50 of 50         50 of 50         48 of 50
-Mean offset                            -0.16 mV         -0.29 mV         0.08 mV
-Offset sigma                           4.16 mV          4.73 mV          3.66 mV
-Worst seed (seed 22)                   8.36 mV          10.07 mV         6.92 mV
-Worst seed's own range                 14.87 mV         16.03 mV         13.66 mV
-Trim range, smaller sign               14.5 to 15.0 mV  15.6 to 16.2 mV  13.3 to 13.8 mV
-Seeds covered                          50 of 50         50 of 50         48 of 48
+Seeds that converged                   50 of 50         50 of 50         50 of 50
+Mean offset                            0.59 mV          0.68 mV          0.52 mV
+Offset sigma                           3.70 mV          4.10 mV          3.33 mV
+Worst seed (seed 9)                    7.97 mV          8.62 mV          7.34 mV
+Worst seed's own range                 14.76 mV         15.91 mV         13.57 mV
+Trim range, smaller sign               14.5 to 14.9 mV  15.6 to 16.1 mV  13.3 to 13.7 mV
+Seeds covered                          50 of 50         50 of 50         50 of 50
 =====================================  ===============  ===============  ===============
 
-Every seed that converged is covered at all three processes. The worst
-seed's own range is 78% above its offset at tt, 59% on the slow and 97% on
-the fast process. The sigma is above the 3 mV budget of the offset table at
-every process, so the offset_sigma goal of signoff/ligduo.toml (a stretch
-row, 10 samples in CI) reads as missed, and the budget stands in
-signoff/pending.
+Every seed converges and is covered at all three processes. The worst
+seed's own range is 85% above its offset at each of them. The sigma is
+above the 3 mV budget of the offset table at every process, so the
+offset_sigma goal of signoff/ligduo.toml (a stretch row, 10 samples in CI)
+reads as missed, and the budget stands in signoff/pending.
 
-Seeds 27 and 47 of the fast process did not converge. The operating point
-at the first point of the DC sweep failed in every method, with singular
-matrix warnings at the inner nodes of the core's dummy units, whose four
-terminals all sit on vss. The rshunt and gmin options of
-signoff/ligduo.toml did not help them, nor did a gmin of 1e-9 or 1e-8 S in
-a scratch rerun. ``make offset-mc CORNER=fast_hot`` stops when signoff
-reports those failed runs, so its summary was run by hand
-(``python3 -m ligduo.offset build/offset-mc/fast_hot``). It gives the
-figures of the 48 seeds that converged, names the two that gave none, and
-exits non-zero.
+The sigma at tt is 3.70 mV where the earlier runs gave 4.16 mV. The matched
+groups are unchanged, but the diode dummies and the drawn blocks add devices
+that draw their own mismatch, so each seed now draws other values. The
+difference lies within the spread of a 50-seed sigma, whose standard error
+is about 10%.
+
+The two fast-process seeds that failed before (27 and 47) failed at the
+extracted core's dummy units, whose four terminals all sat on vss. Each
+dummy is now a diode fed at about 1 uA (Design failures, section 20), and
+every seed of every process converges.
 
 2. Contributors
 ---------------
@@ -84,8 +85,8 @@ the quad and the string sinks.
 Sign and five bits are fixed, and the LSB stays at 0.45 mV input-referred,
 so a larger sigma is never met with a coarser LSB. R1 stays at 27 ohm and
 the DAC unit at 1.2 x IPTAT, which gives 0.47 mV a step and a range of 14.5
-mV at tt. The worst seed's range is at least 59% above its offset at every
-process, which keeps the 25% margin that the trim needs.
+mV at tt. The worst seed's range is 85% above its offset at every process,
+which keeps the 25% margin that the trim needs.
 The sigma itself needs more npn13G2 units in the followers and the lower
 pair to reach 3 mV, which would add capacitance to the RF nodes that the
 gain rows depend on with the core extracted. It stays in signoff/pending as
