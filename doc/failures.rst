@@ -308,3 +308,39 @@ foot pad on the MIM bottom plate, and the emitter columns across the dummy
 feed), and DRC found overlapping via arrays and pSD gaps under 0.31 um.
 A last rating pass widened the pair's Metal1 collector skirt for 1.25 mA a
 unit and moved the 5 mA emitter feed off Metal4 alone.
+
+The bases missed their budget of 5 fF a side, with 6.21 and 6.45 fF on
+inp and inn in that drawing. Two more attempts followed. Base stubs and
+tracks of 0.2 um, widened only under vias and ending at their own units,
+gave 5.78 and 5.99 fF. Moving both halves of the cascode divider to the
+bottom edge beside the input pins, strapped to the pins' Metal5, gave 5.73
+and 5.95 fF, which the drawing keeps. Scratch extractions put the floor at
+about 2.6 fF before any track: 1.16 fF of the units' own base metal, 0.4 to
+0.5 fF of pin riser, and 0.95 to 1.0 fF where the two nets must cross once
+in a row that the mirror swaps (P N N P N P P N). The rest is about 36 um
+of track a net, which that row order needs. The budget stays in
+signoff/pending with its best figure.
+
+25. Trim DAC extraction slowing every transient
+-----------------------------------------------
+
+The first drawing of the DAC split its steering devices and sign switches
+into 10 um fingers, and the extraction writes one PSP instance a finger:
+357 MOS instances against 47 in the schematic. A whole-circuit transient of
+2808 time points then took 95 s against 28 s with the DAC's schematic, with
+the same time points and iterations, so every one of the CI run's 130
+transients would have run three times as long. The wide DC devices are now
+drawn as few fingers of up to 160 um, which leaves 63 instances and 45.5 s
+on the same scratch deck.
+
+26. Core tank tuned down by the drawn buffer
+--------------------------------------------
+
+With every block extracted, the drawn buffer's bases and wiring tuned the
+core tank down. The 50 pH core coils then gave 7.65 and 6.43 dB at tt, the
+model's tuned load peaked at 75 GHz, below the 76 GHz limit of the
+model_tune row, and 81 GHz gave -0.41 dB at slow_hot_fastpassives. Scratch
+transients outside CI followed. At tt, 47 and 45 pH gave 7.38 and 6.97 dB,
+and 7.13 and 7.12 dB. At slow_hot_fastpassives, 47, 45 and 44 pH gave 1.59
+and -0.05 dB, 1.47 and 0.11 dB, and 1.34 and 0.16 dB. The core coils are
+now 45 pH, and the model bench puts the fitted load's peak at 78 GHz.
