@@ -56,7 +56,7 @@ and residual rows need ten mismatch samples a corner.
 ----------
 
 ``make crossings`` runs ``signoff run -j 2 runs/crossings.toml`` and
-builds the drawn core first. The run recorded here took 33 minutes on two
+builds the drawn blocks first. The run recorded here took 60 minutes on two
 cores, while other runs shared the machine, and left report.json,
 spec/table.md, spec/values.csv and a folder for each run in
 build/signoff/crossings. It ended in SIGNOFF PASS. That pass signs nothing
@@ -64,11 +64,12 @@ off, because this is not the sign-off configuration. The configuration
 includes no locked limits, which signoff's lock check passes with a note
 that its limits are its own.
 
-The figures below come from that run, on the circuits and core layout of
-the commit that carries this document. runs/crossings.toml does not set the
-rshunt option of signoff/ligduo.toml, and every run converged without it.
-The core is simulated from its extraction, the other blocks from their
-schematics with estimated wire loads.
+The figures below come from that run, on the circuits and layouts of the
+commit that carries this document. All four drawn blocks (core, output
+buffer, bias line and trim DAC) are simulated from their extractions, the
+coils as lumped Q 15 models, and no simulation option aids convergence.
+signoff labels each row "met on the schematic" because the coils, which
+have no layout, are listed cells simulated from their netlist.
 
 4. Results
 ----------
@@ -76,51 +77,51 @@ schematics with estimated wire loads.
 The rows at each crossing's own supply and temperature gave the following
 figures, and every one meets its limit.
 
-========================  ============  ============  ==========  ==========  =========  ==============
-Crossing                  gain_76       gain_81       doubles     trim_range  stable     Source
-========================  ============  ============  ==========  ==========  =========  ==============
+========================  ============  ============  ==========  ==========  =========
+Crossing                  gain_76       gain_81       doubles     trim_range  stable
+========================  ============  ============  ==========  ==========  =========
 Limit                     at least -3   at least -3   at least 0  at least 6  at most 1
 Unit                      dB            dB            dB          mV          mV
-slow_cold                 7.22          6.81          19.91       11.86       0.106      extracted core
-fast_hot_lowsupply        5.34          6.04          19.22       17.49       0.019      extracted core
-fast_cold_slowpassives    7.62          8.39          16.82       11.46       0.070      extracted core
-fast_hot_slowpassives     6.59          7.21          18.62       20.03       0.077      extracted core
-slow_cold_fastpassives    6.19          5.97          20.19       10.45       0.014      extracted core
-slow_hot_fastpassives     2.14          0.49          31.94       17.96       0.011      extracted core
-========================  ============  ============  ==========  ==========  =========  ==============
+slow_cold                 7.43          6.52          26.73       11.86       0.125
+fast_hot_lowsupply        5.87          6.40          25.60       17.50       0.013
+fast_cold_slowpassives    8.49          9.18          21.63       11.40       0.072
+fast_hot_slowpassives     7.23          7.60          24.60       20.05       0.105
+slow_cold_fastpassives    6.35          5.67          27.45       10.44       0.015
+slow_hot_fastpassives     1.47          0.11          33.36       17.99       0.026
+========================  ============  ============  ==========  ==========  =========
 
 The breakdown rows run at 3.465 V and at both temperature ends with each
 crossing's process, and gave the figures below. Two crossings that differ
 only in temperature therefore repeat the same runs.
 
-========================  ======  ============  ============  ============  ==============
-Crossing                  Temp    vce_peak      stress_vce    stress_lv     Source
-========================  ======  ============  ============  ============  ==============
+========================  ======  ============  ============  ============
+Crossing                  Temp    vce_peak      stress_vce    stress_lv
+========================  ======  ============  ============  ============
 Limit                             at most 1.5   at most 1.5   at most 1.32
 Unit                              V             V             V
-slow_cold                 -40 C   1.423         1.427         1.212         extracted core
-slow_cold                 105 C   1.177         1.184         1.208         extracted core
-fast_hot_lowsupply        -40 C   1.396         1.346         1.212         extracted core
-fast_hot_lowsupply        105 C   1.421         1.421         1.210         extracted core
-fast_cold_slowpassives    -40 C   1.433         1.433         1.211         extracted core
-fast_cold_slowpassives    105 C   1.310         1.309         1.209         extracted core
-fast_hot_slowpassives     -40 C   1.433         1.433         1.211         extracted core
-fast_hot_slowpassives     105 C   1.310         1.309         1.209         extracted core
-slow_cold_fastpassives    -40 C   1.394         1.402         1.212         extracted core
-slow_cold_fastpassives    105 C   1.351         1.349         1.209         extracted core
-slow_hot_fastpassives     -40 C   1.394         1.402         1.212         extracted core
-slow_hot_fastpassives     105 C   1.351         1.349         1.209         extracted core
-========================  ======  ============  ============  ============  ==============
+slow_cold                 -40 C   1.388         1.397         1.212
+slow_cold                 105 C   1.166         1.174         1.208
+fast_hot_lowsupply        -40 C   1.346         1.339         1.212
+fast_hot_lowsupply        105 C   1.421         1.421         1.210
+fast_cold_slowpassives    -40 C   1.422         1.427         1.211
+fast_cold_slowpassives    105 C   1.309         1.310         1.209
+fast_hot_slowpassives     -40 C   1.422         1.427         1.211
+fast_hot_slowpassives     105 C   1.309         1.310         1.209
+slow_cold_fastpassives    -40 C   1.341         1.350         1.212
+slow_cold_fastpassives    105 C   1.351         1.350         1.209
+slow_hot_fastpassives     -40 C   1.341         1.350         1.212
+slow_hot_fastpassives     105 C   1.351         1.350         1.209
+========================  ======  ============  ============  ============
 
 5. Thin margins
 ---------------
 
 No block stops working and no row is missed at the crossings. The highest
-peak Vce is that of the output buffer pair (xdut.xbuf.xqbn1), 1.433 V with
-signal, with ff MOS, bcs HBTs and wcs passives at -40 C and 3.465 V, which
-no locked corner holds. An earlier run of the same configuration, on the
-circuit before the load drops moved down and with the core as a
-schematic, gave 1.495 V there. The gain at slow_hot_fastpassives (2.14 dB at
-76 GHz, 0.49 dB at 81 GHz) is the lowest, and that crossing is also a
-locked corner. The tone margin is least at fast_cold_slowpassives (16.82
-dB) and the trim range at slow_cold_fastpassives (10.45 mV).
+peak Vce with signal is 1.422 V, in the drawn output buffer's pair, with ff
+MOS, bcs HBTs and wcs passives at -40 C and 3.465 V, which no locked corner
+holds. The run on the core alone extracted gave 1.433 V there. The gain at
+slow_hot_fastpassives (1.47 dB at 76 GHz, 0.11 dB at 81 GHz) is the lowest,
+and that crossing is also a locked corner, where the drawn buffer, bias line
+and DAC cost 0.67 and 0.38 dB against the core alone extracted with 50 pH
+coils (2.14 and 0.49 dB). The tone margin is least at fast_cold_slowpassives
+(21.63 dB) and the trim range at slow_cold_fastpassives (10.44 mV).
