@@ -121,7 +121,8 @@ peak Vce with signal is 1.422 V, in the drawn output buffer's pair, with ff
 MOS, bcs HBTs and wcs passives at -40 C and 3.465 V, which no locked corner
 holds. The run on the core alone extracted gave 1.433 V there. The gain at
 slow_hot_fastpassives (1.47 dB at 76 GHz, 0.11 dB at 81 GHz) is the lowest,
-and that crossing is also a locked corner, where the drawn buffer, bias line
-and DAC cost 0.67 and 0.38 dB against the core alone extracted with 50 pH
-coils (2.14 and 0.49 dB). The tone margin is least at fast_cold_slowpassives
+and that crossing is also a locked corner. With the earlier 50 pH core
+coils, the drawn buffer, bias line and DAC took it from 2.22 and 0.56 dB to
+1.53 and -0.41 dB (0.69 and 0.97 dB), and the 45 pH coils won back 0.52 dB
+at 81 GHz (Design failures, section 26). The tone margin is least at fast_cold_slowpassives
 (21.63 dB) and the trim range at slow_cold_fastpassives (10.44 mV).
