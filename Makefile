@@ -46,8 +46,17 @@ test: pytest signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, the whole macro on 8 workers and each
+# drawn block on 2, and their logs follow one another when all have ended.
 signoff: $(STAMP) layout model
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); jobs=2; [ $$name = ligduo ] && jobs=8; \
+	    signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 sim: $(STAMP) layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
