@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import math
+import multiprocessing
 import os
 import pathlib
 import sys
@@ -38,6 +39,9 @@ STEP_S      = 0.25e-12
 # in half the time; 0.3 ns and 8 periods moved their tones by under 0.1%.
 FIT_PERIODS  = 8
 FIT_SETTLE_S = 0.3e-9
+# The block runs are independent transients, so they are shared out over
+# this many ngspice processes of one thread each.
+WORKERS      = 4
 
 
 def side_v(pin_dbm):
@@ -161,29 +165,46 @@ def core_transfer(session, code):
     return fit.core(vin, current)
 
 
-def core_tones(session):
-    """2f0 output current of the core and the pin amplitude, at each drive level and input."""
-    tones = {}
-    for level in LEVELS_DBM:
-        session.command(f"alter vamp dc={side_v(level)}")
-        for hz in INPUTS_HZ.values():
-            time, _ = transient(session, "vfreq", hz, FIT_PERIODS, FIT_SETTLE_S)
-            current = session.vector("vshortp#branch") - session.vector("vshortn#branch")
-            pins = session.vector("v(inp)") - session.vector("v(inn)")
-            tones[level, hz] = (abs(spectrum.harmonics(time, current, hz, FIT_PERIODS, count=2)[1]),
-                                tone(time, pins, hz, FIT_PERIODS))
-    session.command("alter vamp dc=0")
-    return tones
+def in_workers(job, deck, items, name):
+    """Runs job(session, item) for every item, spread over WORKERS processes, each with its own log."""
+    shares = [items[k::WORKERS] for k in range(WORKERS) if items[k::WORKERS]]
+    logs = [deck.parent / f"{name}_{k}.log" for k in range(len(shares))]
+    with multiprocessing.get_context("spawn").Pool(len(shares)) as pool:
+        results = pool.starmap(_worker, [(job, deck, log, share) for log, share in zip(logs, shares)])
+    return [result for share in results for result in share]
 
 
-def fit_core(session):
+def _worker(job, deck, log, items):
+    session = Session(log)
+    session.load(deck)
+    set_code(session, 0)
+    results = [job(session, item) for item in items]
+    session.close()
+    return results
+
+
+def core_tone_run(session, point):
+    """2f0 output current of the core and the pin amplitude at one drive level and input."""
+    level, hz = point
+    session.command(f"alter vamp dc={side_v(level)}")
+    time, _ = transient(session, "vfreq", hz, FIT_PERIODS, FIT_SETTLE_S)
+    current = session.vector("vshortp#branch") - session.vector("vshortn#branch")
+    pins = session.vector("v(inp)") - session.vector("v(inn)")
+    return point, (abs(spectrum.harmonics(time, current, hz, FIT_PERIODS, count=2)[1]), tone(time, pins, hz, FIT_PERIODS))
+
+
+def core_tones(deck):
+    points = [(level, hz) for level in LEVELS_DBM for hz in INPUTS_HZ.values()]
+    return dict(in_workers(core_tone_run, deck, points, "core_tones"))
+
+
+def fit_core(session, deck):
     cores = {code: core_transfer(session, code) for code in DC_CODES}
     for code, result in cores.items():
         print(f"core DC at code {code:+d}: ifs {result['ifs'] * 1e3:.3f} mA, vs {result['vs'] * 1e3:.2f} mV, "
               f"vertex {result['center'] * 1e3:+.4f} mV, i0 {result['i0'] * 1e6:+.2f} uA, "
               f"rms error {result['rms'] * 100:.2f} %")
-    set_code(session, 0)
-    tones = core_tones(session)
+    tones = core_tones(deck)
 
     # The DC sweep sets vs, which the production trim reads. The 2f0 currents
     # at four drives set the taps' drive at RF and the full scale.
@@ -227,28 +248,30 @@ def small_signal(session):
     return points
 
 
-def swings(session, tones):
-    """Collector swing and output at 2f0 with each drive level's core current injected.
+def swing_run(session, point):
+    """Collector swing and output at 2f0 with one drive level's core current injected.
 
     The core is held at the pin amplitude of the level, the top of the
     drive's swing, so its collectors load the tank as under drive.
     """
-    points = []
-    for (level, hz), (current, pins) in sorted(tones.items()):
-        session.command(f"alter vdrive dc={pins}")
-        session.command(f"alter vinject dc={current}")
-        time, _ = transient(session, "vinjf", 2 * hz, 2 * FIT_PERIODS, FIT_SETTLE_S)
-        collectors = session.vector("v(xdut.colp)") - session.vector("v(xdut.coln)")
-        points.append((2 * hz, current, tone(time, collectors, 2 * hz, 2 * FIT_PERIODS),
-                       tone(time, output(session), 2 * hz, 2 * FIT_PERIODS)))
-        print(f"load at {level:+d} dBm, {2 * hz / 1e9:g} GHz, {current * 1e3:.3f} mA: "
-              f"collectors {points[-1][2] * 1e3:.1f} mV, output {points[-1][3] * 1e3:.1f} mV")
-    session.command("alter vinject dc=0")
-    session.command("alter vdrive dc=0")
-    return points
+    (level, hz), (current, pins) = point
+    session.command(f"alter vdrive dc={pins}")
+    session.command(f"alter vinject dc={current}")
+    time, _ = transient(session, "vinjf", 2 * hz, 2 * FIT_PERIODS, FIT_SETTLE_S)
+    collectors = session.vector("v(xdut.colp)") - session.vector("v(xdut.coln)")
+    return level, (2 * hz, current, tone(time, collectors, 2 * hz, 2 * FIT_PERIODS),
+                   tone(time, output(session), 2 * hz, 2 * FIT_PERIODS))
 
 
-def fit_load(session, vdd, tones):
+def swings(deck, tones):
+    points = sorted(in_workers(swing_run, deck, sorted(tones.items()), "swings"), key=lambda p: (p[0], p[1][0]))
+    for level, (hz, current, swing, out) in points:
+        print(f"load at {level:+d} dBm, {hz / 1e9:g} GHz, {current * 1e3:.3f} mA: "
+              f"collectors {swing * 1e3:.1f} mV, output {out * 1e3:.1f} mV")
+    return [point for _, point in points]
+
+
+def fit_load(session, deck, vdd, tones):
     set_code(session, 0)
     session.command("op")
     vout_drop = vdd - 0.5 * (session.scalar("v(outp)") + session.scalar("v(outn)"))
@@ -258,7 +281,7 @@ def fit_load(session, vdd, tones):
     if np.real(out) <= 0 or np.real(impedance) <= 0:
         raise ValueError("the DC path inverts against the tuned path, which the model does not hold")
     rdc, gain_dc = float(abs(impedance)), float(abs(transfer))
-    points = swings(session, tones)
+    points = swings(deck, tones)
 
     freq, current, swing, vout = (np.array(column) for column in zip(*points))
     band = np.array(AC_HZ)
@@ -292,18 +315,19 @@ def tune(parameters, current):
 # Whole circuit and model at -5 dBm
 # --------------------------------------------------------------------------
 
-def transistor_gains(session):
-    set_code(session, 0)
+def gain_run(session, band):
+    """Gain and mean supply current of the whole circuit at -5 dBm, one band edge."""
+    hz = INPUTS_HZ[band]
     session.command(f"alter vamp dc={SIDE_V}")
-    gains = {}
-    supply = []
-    for band, hz in INPUTS_HZ.items():
-        time, inside = transient(session, "vfreq", hz)
-        gains[band] = spectrum.doubler_figures(time, output(session), hz, PIN_DBM, PERIODS)["gain_db"]
-        current = -session.vector("vvcc#branch")
-        supply.append(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    session.command("alter vamp dc=0")
-    return gains, float(np.mean(supply))
+    time, inside = transient(session, "vfreq", hz)
+    gain = spectrum.doubler_figures(time, output(session), hz, PIN_DBM, PERIODS)["gain_db"]
+    current = -session.vector("vvcc#branch")
+    return band, gain, np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def transistor_gains(deck):
+    runs = in_workers(gain_run, deck, list(INPUTS_HZ), "gains")
+    return {band: gain for band, gain, _ in runs}, float(np.mean([supply for _, _, supply in runs]))
 
 
 def model_gains(session, parameters, vdd, folder, title):
@@ -333,10 +357,10 @@ def main():
 
     # block fits, then the whole circuit on transistors
     session.load(decks["core"])
-    parameters, tones = fit_core(session)
+    parameters, tones = fit_core(session, decks["core"])
     session.load(decks["macro"])
-    parameters |= fit_load(session, vdd, tones)
-    gains, idd = transistor_gains(session)
+    parameters |= fit_load(session, decks["macro"], vdd, tones)
+    gains, idd = transistor_gains(decks["macro"])
     parameters["idd"] = idd
     (folder / "ligduo_model.inc").write_text(
         f"* Ligduo model card fitted at {corner or 'this corner'} by python3 -m ligduo.model\n" + card(parameters))
