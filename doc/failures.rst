@@ -344,3 +344,27 @@ transients outside CI followed. At tt, 47 and 45 pH gave 7.38 and 6.97 dB,
 and 7.13 and 7.12 dB. At slow_hot_fastpassives, 47, 45 and 44 pH gave 1.59
 and -0.05 dB, 1.47 and 0.11 dB, and 1.34 and 0.16 dB. The core coils are
 now 45 pH, and the model bench puts the fitted load's peak at 78 GHz.
+
+27. Lost operating point of the stress bench at tt, 105 C
+---------------------------------------------------------
+
+The CI run of the drawn macro failed after 2846 s. A sign-off run of
+signoff/ligduo.toml on its own (30 min on 7 workers) found the cause: at
+tt, 105 C and 3.465 V the stress bench's operating point at code +31 was
+lost, and the three rows that read that run (stress_vce, stress_lv,
+res_density) had no value. Direct Newton iteration never reaches the
+extracted macro's operating point: the HICUM self-heating limiter sees NaN
+in its first steps, and here it ended on a singular matrix between the
+internal emitters of two of the core sink's parallel units. The gmin and
+source stepping that followed started from that diverged state and failed
+too. Every operating point now starts with gmin stepping (.options noopiter
+in the benches' common include), which reaches the same point to 1 nV on
+the trim deck in a third of the time, and the same corner then gave 1.298 V
+peak Vce, 1.210 V on the low-voltage devices and a resistor density of
+0.585 (make sim, stress at tt, temp=105, vdd=3.465). The same run showed
+the CI's length: 200 minutes of processor time in that configuration,
+most of it the 100 trim transients. Every transient now factors its matrix
+with KLU, 2.4 times faster than Sparse 1.3 with the same gain and
+suppression to 1e-4 dB on a scratch transient at slow_hot_fastpassives,
+while the operating points stay on Sparse, which differs from KLU by
+0.6 uV and which the trim's draw check compares.

@@ -140,7 +140,7 @@ def set_code(session, code):
 def transient(session, source, hz, periods=PERIODS, settle=SETTLE_S):
     session.command(f"alter {source} dc={hz / 1e9}")
     stop = settle + periods / hz
-    session.command(f"tran {STEP_S} {stop} {settle - 50e-12} {STEP_S}")
+    session.tran(STEP_S, stop, settle - 50e-12, STEP_S)
     time = session.vector("time")
     return time, time >= time[-1] - periods / hz
 

@@ -104,6 +104,25 @@ class Session:
         if status != 0 or self.errors or self.exited:
             raise NgspiceError(f"'{text}' failed: {'; '.join(self.errors) or status}")
 
+    # A transient of the extracted macro spends half its time factoring the
+    # matrix, which KLU does 2.4 times faster than Sparse 1.3 with the same
+    # result to 1e-4 dB. Operating points stay on Sparse: under KLU they lost
+    # convergence at some corners and seeds and differ by 0.6 uV, which the
+    # trim's draw check would see. Should a transient's own operating point
+    # fail under KLU, the run is repeated on Sparse, and the log says so.
+    def tran(self, step, stop, start, tmax):
+        text = f"tran {step} {stop} {start} {tmax}"
+        self.command("option klu")
+        try:
+            self.command(text)
+        except NgspiceError as error:
+            self.note(f"the transient failed under KLU ({error}); repeated on Sparse 1.3")
+            self.command("option sparse")
+            self.command(text)
+        finally:
+            if not self.exited:
+                self.command("option sparse")
+
     def load(self, deck_path):
         self.command(f"source {pathlib.Path(deck_path).resolve()}")
 

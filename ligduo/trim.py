@@ -128,7 +128,7 @@ class TrimBench:
         side = np.sqrt(8 * 100 * 1e-3 * 10 ** (PIN_DBM / 10)) / 2
         self.session.command(f"alter vamp dc={side}")
         stop = SETTLE_S + PERIODS / input_hz
-        self.session.command(f"tran {STEP_S} {stop} {SETTLE_S - 50e-12} {STEP_S}")
+        self.session.tran(STEP_S, stop, SETTLE_S - 50e-12, STEP_S)
         time = self.session.vector("time")
         vout = self.session.vector("v(outp)") - self.session.vector("v(outn)")
         self.session.command("alter vamp dc=0")

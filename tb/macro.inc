@@ -4,6 +4,11 @@
 
 .include ../circuits/ligduo.sp
 
+* Direct Newton never reaches the extracted macro's operating point (the
+* HICUM self-heating limiter sees NaN in its first steps) and spent 0.6 s an
+* op before gmin stepping found it, so every op starts with gmin stepping.
+.options noopiter
+
 vvcc    vcc    0      {vdd}
 
 * --------------------------------------------------------------------------
