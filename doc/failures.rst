@@ -363,8 +363,24 @@ the trim deck in a third of the time, and the same corner then gave 1.298 V
 peak Vce, 1.210 V on the low-voltage devices and a resistor density of
 0.585 (make sim, stress at tt, temp=105, vdd=3.465). The same run showed
 the CI's length: 200 minutes of processor time in that configuration,
-most of it the 100 trim transients. Every transient now factors its matrix
-with KLU, 2.4 times faster than Sparse 1.3 with the same gain and
-suppression to 1e-4 dB on a scratch transient at slow_hot_fastpassives,
-while the operating points stay on Sparse, which differs from KLU by
-0.6 uV and which the trim's draw check compares.
+most of it the 100 trim transients. The transients of the trim and model
+benches and of the tran and stress decks now factor their matrix with
+KLU, 2.4 times faster than Sparse 1.3 with the same gain and suppression
+to 1e-4 dB on a scratch transient at slow_hot_fastpassives, while the
+stand-alone operating points and DC sweeps stay on Sparse, which differs
+from KLU by 0.6 uV and which the trim's draw check compares.
+
+The next CI run (1376 s) showed the limits of KLU. A transient starts
+from an operating point of its own, found with the transient's solver,
+and under KLU that point was lost in the quiet bench's supply-step run at
+fast_hot, and in 2 of the 100 trim transients, which the trim bench
+repeats on Sparse by itself. A deck cannot repeat a run, so the quiet
+deck went back to Sparse (0.0112 mV of ringing at fast_hot, make sim,
+quiet at fast_hot), and the tran and stress decks keep KLU, whose
+operating points held at every point of that run. The same run lost the
+core_coil_decade fault: with core coils of 450 pH the core tank resonates
+far below the band where the model bench measures it, and the last stage
+of the tank fit ran out of its default 600 evaluations, so the bench
+failed instead of reporting a detuned load. That stage now has 3000 and
+ends after 765, and the patched circuit gives model_tune 60 GHz (make
+sim, model at tt, on a patched copy).

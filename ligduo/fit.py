@@ -186,7 +186,8 @@ def tank_swing(freq, current, rpeak, fc, q, rdc, gin, cin, vsw):
 
 
 TANK_NAMES = ("rpeak", "fc", "q", "gin", "cin", "vsw")
-COIL_Q     = 15     # the lumped coils' own Q, which no loaded tank exceeds
+COIL_Q             = 15     # the lumped coils' own Q, which no loaded tank exceeds
+POLISH_EVALUATIONS = 3000   # least_squares calls allowed in the last stage of the tank fit
 
 
 def tank(freq, impedance, swing_freq, current, swing, rdc) -> dict[str, float]:
@@ -253,7 +254,10 @@ def tank(freq, impedance, swing_freq, current, swing, rdc) -> dict[str, float]:
     start = numpy.array(split(best.x)) / unit
     low = numpy.array([2 * rdc / r0, 0.3, 0.1 / q0, 0.0, 0.0, 0.005])
     high = numpy.array([1e4, 3.0, COIL_Q / q0, 10.0, 10.0, 2.0])
-    final = least_squares(lambda x: polish(x * unit), numpy.clip(start, low, high), bounds=(low, high))
+    # A tank tuned far outside the band takes several hundred evaluations,
+    # more than the default of 100 a parameter, so the count is raised.
+    final = least_squares(lambda x: polish(x * unit), numpy.clip(start, low, high), bounds=(low, high),
+                          max_nfev=POLISH_EVALUATIONS)
     if not final.success:
         raise ValueError(f"core tank fit failed: {final.message}")
     final.x = final.x * unit

@@ -23,8 +23,8 @@ rsrcn   srcn   inn    50
 * and supply steps are run too and each output is read on its own.
 .control
 set filetype = binary
-* KLU factors the extracted macro's matrix 2.4 times faster than Sparse 1.3
-option klu
+* Sparse 1.3, as by default: under KLU the supply-step run lost its
+* operating point at fast_hot
 tran 0.5p 2n 0 0.5p
 write quiet_diff.raw v(outp) v(outn)
 

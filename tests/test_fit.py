@@ -153,6 +153,18 @@ def test_tank_recovers_its_parameters():
         assert result[name] == pytest.approx(value, rel=2e-2), name
 
 
+# With core coils a decade too large (the core_coil_decade fault) the tank
+# resonates far below the band where the model bench measures it. These are
+# the values that the fit gave for that circuit; with the default count of
+# evaluations its last stage stopped short of them.
+def test_tank_fit_ends_for_a_tank_tuned_far_below_the_band():
+    values = [4460, 5.77e9, 15, 5.3, 0.0109, 3.3e-15, 0.026]
+    impedance = 1 / fit.tank_admittance(SMALL_HZ, 0.0, *values)
+    swing = np.array([fit.tank_swing(f, i, *values) for f, i in zip(SWING_HZ, CURRENTS)])
+    result = fit.tank(SMALL_HZ, impedance, SWING_HZ, CURRENTS, swing, 5.3)
+    assert result["fc"] < 40e9
+
+
 def test_tank_rejects_missing_swings_and_a_bad_dc_path():
     impedance, swing = synthetic_tank()
     with pytest.raises(ValueError):
