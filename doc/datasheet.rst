@@ -22,7 +22,7 @@ production with DC readings only.
 
     INP,INN ──► term ──► followers ──► level shifts ──┬──► quad (LO port) ───┐
     100 ohm     to VCC   8 units a     R1, quad tap,  └──► lower pair (RF) ──┴──► core tank ──► output buffer ──► OUTP,OUTN
-                         phase         R2, lower tap       ▲                      50 pH, Q 15    10 mA pair,      100 ohm
+                         phase         R2, lower tap       ▲                      45 pH, Q 15    10 mA pair,      100 ohm
                                                            │ DAC sinks at the quad tap           115 pH, Q 15
     TRIM_SIGN, TRIM4..TRIM0, IPTAT ──► trim DAC ───────────┘
     IREF ──► bias line ──► string sinks, core tail, buffer tail
@@ -33,9 +33,9 @@ are the following.
 ==========  ==========================================================================
 Source      Meaning
 ==========  ==========================================================================
-extracted   core (followers, level shifts, quad, lower pair, tail, loads) from the
-            C-only extraction of its layout, other blocks as schematics with
-            estimated wire loads, coils as lumped Q 15 models
+extracted   the four drawn blocks (core, output buffer, bias line, trim DAC) from
+            the C-only extractions of their layouts, estimated wire loads on the
+            nets between blocks, coils as lumped Q 15 models
 schematic   every block as a schematic
 model       the Verilog-A model of section 8 with the card fitted at tt
 estimate    a calculation, not a simulation, whose basis is given
@@ -47,7 +47,8 @@ The runs are named as follows.
 Run          Made by
 ===========  ===================================================================================
 CI           ``.ci/run`` on a clean clone of this commit: ``signoff run`` on
-             signoff/ligduo.toml and signoff/ligduo_core.toml (build/signoff/\*/report.json)
+             signoff/ligduo.toml and the four blocks' configurations
+             (build/signoff/\*/report.json)
 model-sweep  ``make model-sweep``: the model bench at tt (doc/model_fit.txt, doc/model_card.inc)
              and the model over the band and every code (doc/model_sweep.csv)
 pin-sweep    ``make pin-sweep``: the whole circuit and the model from -15 to 0 dBm
@@ -55,7 +56,7 @@ pin-sweep    ``make pin-sweep``: the whole circuit and the model from -15 to 0 d
 offset-mc    ``make offset-mc`` at three processes, 50 seeds each (Offset before trim)
 crossings    ``make crossings``, six crossings of the ranges (Crossings of the ranges)
 plots        ``make plots``: the curves of section 6
-area         ``make area``: the macro area estimate of section 7
+area         ``make area``: the macro area of section 7
 ===========  ===================================================================================
 
 2. Pins
@@ -113,23 +114,23 @@ seeds that the row holds. The source is extracted and the run is CI, except
 the model rows, whose run is CI as well but whose figures compare the model
 with the transistors.
 
-===================================================  ===============  ==================  ==================  ==================================
+===================================================  ===============  ==================  ==================  ==========================================
 Row                                                  Limit            Typical             Worst               Where worst
-===================================================  ===============  ==================  ==================  ==================================
-Conversion gain, Pin -5 dBm, fout 76 GHz             at least -3 dB   6.61 dB             2.14 dB             slow_hot_fastpassives
-Conversion gain, Pin -5 dBm, fout 81 GHz             at least -3 dB   7.07 dB             0.49 dB             slow_hot_fastpassives
-Fundamental suppression after trim, 76 GHz           at least 30 dBc  50.55 dBc (seed 1)  44.2 dBc            slow_hot_fastpassives, seed 10
-Fundamental suppression after trim, 81 GHz           at least 30 dBc  53.10 dBc (seed 4)  39.5 dBc            slow_hot, seed 10
-Residual offset after trim, 27 C, 3.3 V              at most 0.4 mV   0.19 mV (seed 1)    0.19 mV             tt, seed 1
+===================================================  ===============  ==================  ==================  ==========================================
+Conversion gain, Pin -5 dBm, fout 76 GHz             at least -3 dB   7.12 dB             1.47 dB             slow_hot_fastpassives
+Conversion gain, Pin -5 dBm, fout 81 GHz             at least -3 dB   7.12 dB             0.11 dB             slow_hot_fastpassives
+Fundamental suppression after trim, 76 GHz           at least 30 dBc  50.98 dBc (seed 7)  41.11 dBc           slow_hot, seed 9
+Fundamental suppression after trim, 81 GHz           at least 30 dBc  52.34 dBc (seed 9)  35.95 dBc           slow_hot, seed 9
+Residual offset after trim, 27 C, 3.3 V              at most 0.4 mV   0.22 mV (seed 6)    0.22 mV             tt, seed 6
 Trim range, smaller sign                             at least 6 mV    14.7 mV             11.9 mV             slow_cold
-Peak npn13G2 Vce with signal, 3.465 V                at most 1.5 V    1.396 V (-40 C)     1.423 V             slow_cold, -40 C
+Peak npn13G2 Vce with signal, 3.465 V                at most 1.5 V    1.360 V (-40 C)     1.421 V             fast_hot, 105 C, 3.465 V
 DC power, 3.3 V                                      at most 150 mW   89.5 mW                                 tt only
-2f0 above every other tone, typical                  at least 0 dB    18.9 dB                                 tt only
-2f0 above every other tone, every corner             at least 0 dB    18.9 dB             18.9 dB             tt
-Output ringing with no drive                         at most 1 mV     0.02 mV             0.11 mV             slow_hot
-Model conversion gain error, fout 76 GHz             at most 1 dB     0.21 dB                                 tt only
-Model conversion gain error, fout 81 GHz             at most 1 dB     0.45 dB                                 tt only
-===================================================  ===============  ==================  ==================  ==================================
+2f0 above every other tone, typical                  at least 0 dB    25.2 dB                                 tt only
+2f0 above every other tone, every corner             at least 0 dB    25.2 dB             25.2 dB             tt
+Output ringing with no drive                         at most 1 mV     0.03 mV             0.13 mV             slow_cold
+Model conversion gain error, fout 76 GHz             at most 1 dB     0.09 dB                                 tt only
+Model conversion gain error, fout 81 GHz             at most 1 dB     0.09 dB                                 tt only
+===================================================  ===============  ==================  ==================  ==========================================
 
 The typical suppression and residual are the worst of the ten tt seeds.
 The worst suppression is the least over ten seeds at each of the five
@@ -139,29 +140,33 @@ corners, 50 runs a band edge.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The project adds the following rows, from the same CI run. The model rows
-are judged at tt, where the model is fitted.
+are judged at tt, where the model is fitted. The trim runs at 27 C and 3.3
+V on every process, so the step rows are judged at the process of each of
+the five corners: 283 uV on the typical, 227 uV on the slow and 342 uV on
+the fast process, and 140 uV on the slow process with fast passives.
 
-===================================================  ===============  ==================  ==================  ==================================
+===================================================  ===============  ==================  ==================  ==========================================
 Row                                                  Limit            Typical             Worst               Where worst
-===================================================  ===============  ==================  ==================  ==================================
-Peak npn13G2 Vce at trim codes 0, 1 and 31           at most 1.5 V    1.399 V (-40 C)     1.427 V             slow_cold, -40 C, 3.465 V
-Peak sg13_lv voltage, also IREF absent               at most 1.32 V   1.212 V             1.212 V             tt, -40 C, 3.465 V
-Kit resistor current against its rating              at most 1        0.59                0.65                fast_hot, 105 C, 3.465 V
-Output step per LSB, 27 C                            at least 100 uV  221 uV                                  tt only
-Output step per LSB, coil-loaded driver              at least 100 uV  221 uV                                  tt only
-Resonance of the model's tuned load (source model)   76 to 81 GHz     77.6 GHz                                tt only
-Least model gain, 11 inputs (source model)           at least -3 dB   6.62 dB                                 tt only
-===================================================  ===============  ==================  ==================  ==================================
+===================================================  ===============  ==================  ==================  ==========================================
+Peak npn13G2 Vce at trim codes 0, 1 and 31           at most 1.5 V    1.371 V (-40 C)     1.421 V             fast_hot, 105 C, 3.465 V
+Peak sg13_lv voltage, also IREF absent               at most 1.32 V   1.212 V (-40 C)     1.212 V             tt, -40 C, 3.465 V
+Kit resistor current against its rating              at most 1        0.59 (105 C)        0.65                fast_hot, 105 C, 3.465 V
+Output step per LSB, 27 C, 3.3 V                     at least 100 uV  283 uV              140 uV              slow_hot_fastpassives
+Output step per LSB, coil-loaded driver              at least 100 uV  283 uV              140 uV              slow_hot_fastpassives
+Resonance of the model's tuned load (source model)   76 to 81 GHz     78.0 GHz                                tt only
+Least model gain, 11 inputs (source model)           at least -3 dB   7.03 dB                                 tt only
+===================================================  ===============  ==================  ==================  ==========================================
 
 4.3 Goals
 ~~~~~~~~~
 
 The stretch goals are printed by the CI run and gate nothing. Gain of +3 dB
-is met at tt (6.61 and 7.07 dB) and missed at the slow, hot corners (0.49 dB
-at slow_hot_fastpassives, 81 GHz). Suppression of 40 dBc is met in all 50
-runs at 76 GHz (44.16 dBc at worst) and missed in 2 of the 50 runs at 81 GHz
-(39.55 dBc at worst, slow_hot, seed 10). The offset sigma before
-trim is 4.55 mV over the ten CI seeds against a budget of 3 mV (section 5.2).
+is met at tt (7.12 and 7.12 dB) and missed at the slow, hot corners (1.47
+and 0.11 dB at slow_hot_fastpassives). Suppression of 40 dBc is met in all
+50 runs at 76 GHz (41.11 dBc at worst) and missed in 2 of the 50 runs at 81
+GHz (35.95 dBc, slow_hot, seed 9, and 37.23 dBc, slow_hot_fastpassives,
+seed 9). The offset sigma before trim is 4.57 mV over the ten CI seeds
+against a budget of 3 mV (section 5.2).
 
 4.4 Checks that do not apply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -183,8 +188,10 @@ follower bases. It reads the DC differential output at both and decides the
 sign at code 0. It then sets the five magnitude bits from the MSB down,
 keeping a bit while the difference of the two readings keeps its sign, and
 finally keeps the better of that code and the next. The code is held at
-every supply and temperature. One LSB moves the output difference by 221 uV
-and the vertex by 0.47 mV at tt (CI; model-sweep, parameter dv).
+every supply and temperature. One LSB moves the output difference by 283 uV
+at tt, 227 uV on the slow process, 342 uV on the fast process and 140 uV on
+the slow process with fast passives (CI, trim_reading), and the vertex by
+0.47 mV at tt (model-sweep, parameter dv).
 
 5.2 Offset before and after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -196,16 +203,16 @@ code 0. The 50-seed runs at 27 C and 3.3 V give the following distribution
 =====================================  ===============  ===============  ===============
 Figure                                 tt               slow_cold        fast_hot
 =====================================  ===============  ===============  ===============
-Seeds that converged                   50 of 50         50 of 50         48 of 50
-Mean                                   -0.16 mV         -0.29 mV         0.08 mV
-Sigma                                  4.16 mV          4.73 mV          3.66 mV
-Largest (seed 22)                      8.36 mV          10.07 mV         6.92 mV
-Trim range, smaller sign               14.5 to 15.0 mV  15.6 to 16.2 mV  13.3 to 13.8 mV
+Seeds that converged                   50 of 50         50 of 50         50 of 50
+Mean                                   0.59 mV          0.68 mV          0.52 mV
+Sigma                                  3.70 mV          4.10 mV          3.33 mV
+Largest (seed 9)                       7.97 mV          8.62 mV          7.34 mV
+Trim range, smaller sign               14.5 to 14.9 mV  15.6 to 16.1 mV  13.3 to 13.7 mV
 =====================================  ===============  ===============  ===============
 
 The sigma misses the 3 mV budget of the Ligduo architecture, section 4.4,
-at each process, and section 5.3 gives the attempts. The trim range covers every seed that
-converged, the worst with 59% to spare on the slow process.
+at each process, and section 5.3 gives the attempts. The trim range covers
+every seed, the worst with 85% to spare at each process.
 
 The ten tt seeds of the CI run give the offset, the code found and the
 residual after trim below (CI, extracted). The residual is the input shift
@@ -214,20 +221,20 @@ at which the two readings match at the final code.
 ======  ================  ==========  ===============  ====================  ====================
 Seed    Offset, code 0    Code        Residual         Suppression, 76 GHz   Suppression, 81 GHz
 ======  ================  ==========  ===============  ====================  ====================
-1       -0.75 mV          +2          0.194 mV         50.55 dBc             54.05 dBc
-2       +1.79 mV          -4          0.153 mV         52.18 dBc             53.73 dBc
-3       -0.51 mV          +1          0.002 mV         55.89 dBc             55.24 dBc
-4       -7.75 mV          +16         0.045 mV         50.76 dBc             53.10 dBc
-5       +5.30 mV          -11         0.140 mV         56.48 dBc             56.39 dBc
-6       -6.00 mV          +12         0.180 mV         54.27 dBc             54.79 dBc
-7       +2.96 mV          -6          0.058 mV         55.94 dBc             55.71 dBc
-8       -4.64 mV          +10         0.145 mV         53.37 dBc             55.50 dBc
-9       +5.13 mV          -11         0.128 mV         53.13 dBc             56.24 dBc
-10      +1.52 mV          -3          0.081 mV         54.74 dBc             53.85 dBc
+1       -1.48 mV          +3          0.055 mV         55.27 dBc             55.49 dBc
+2       +1.60 mV          -3          0.096 mV         56.24 dBc             57.93 dBc
+3       +5.80 mV          -12         0.067 mV         52.64 dBc             52.98 dBc
+4       +3.12 mV          -7          0.213 mV         55.47 dBc             54.33 dBc
+5       +2.17 mV          -4          0.174 mV         56.82 dBc             53.10 dBc
+6       -3.12 mV          +7          0.220 mV         53.94 dBc             55.91 dBc
+7       +3.68 mV          -8          0.184 mV         50.98 dBc             52.45 dBc
+8       -6.61 mV          +14         0.161 mV         52.49 dBc             57.91 dBc
+9       +7.97 mV          -17         0.201 mV         54.64 dBc             52.34 dBc
+10      -3.69 mV          +8          0.067 mV         54.80 dBc             52.98 dBc
 ======  ================  ==========  ===============  ====================  ====================
 
-The residual over these seeds has a mean of 0.11 mV and a largest value of
-0.19 mV, against the 0.4 mV limit. Each code is close to minus the offset
+The residual over these seeds has a mean of 0.14 mV and a largest value of
+0.22 mV, against the 0.4 mV limit. Each code is close to minus the offset
 over 0.47 mV, as the shift per code predicts.
 
 5.3 Offset budget
@@ -240,8 +247,8 @@ trim, which sets how much of the trim range a seed may use. Three attempts are r
 #   Core                                                   Run                             Sigma
 ==  =====================================================  ==============================  ==============
 1   string-sink emitter resistor 206 um2, R2 133 um2       50 seeds, earlier core          4.30 mV
-2   present core: followers 8 units a phase, quad and      offset-mc, 50 seeds, tt,        4.16 mV
-    lower pair 4 a device, string sinks 16 a phase         extracted
+2   present core: followers 8 units a phase, quad and      offset-mc, 50 seeds, tt,        3.70 mV
+    lower pair 4 a device, string sinks 16 a phase         every block extracted
 3   every one of those groups doubled, same currents       20 seeds, tt, schematic         1.93 mV
 ==  =====================================================  ==============================  ==============
 
@@ -254,14 +261,14 @@ dB for the present schematic, because its added collector capacitance takes
 the place of the wiring that only the extraction has. The budget is
 therefore within reach of a core drawn again with twice the units and its
 coils tuned on that extraction, which has not been done. The product keeps
-4.16 mV, and the trim range still covers every seed (section 5.2).
+3.70 mV at tt, and the trim range still covers every seed (section 5.2).
 
 6. Typical curves
 -----------------
 
 Every curve below is drawn by ``make plots`` (ligduo/plots.py). The first
 two come from tt runs of the tran and trim_range benches that the target
-makes, with the core extracted. The others are drawn from the recorded
+makes, with every drawn block extracted. The others are drawn from the recorded
 sweeps in doc/.
 
 The output tones into 100 ohm at both band edges, Pin -5 dBm (extracted):
@@ -293,41 +300,79 @@ moves:
 7. Layout
 ---------
 
-The core (followers, level shifts, quad, lower pair, tail and load
-resistors) is drawn by layout/ligduo_core.py from the kit's PCells. DRC, LVS
-and the C-only extraction pass in the CI run, whose figures are the
-following.
+Four blocks are drawn from the kit's PCells, each by a script of its own in
+layout/ that shares one module of the kit's layers, via stacks and PCell
+calls (layout/kit.py). The coils and the input termination stay in the top
+level, the coils as lumped Q 15 models. Each block's configuration of kind
+analog judges DRC, LVS, its C-only extraction and one row at tt, slow_cold
+and fast_hot, and signoff/ligduo.toml simulates every row with all four
+blocks extracted. The CI run gave the following figures.
 
-============================================  ===================
-Figure                                        Value
-============================================  ===================
-Core area (ligduo_core.area_um2)              58,116 um2
-Wiring capacitance (ligduo_core.wiring_fF)    1,121 fF
-Core's own offset, code 0, no mismatch        0.021 mV
-2f0 above every other tone                    18.9 dB at tt
-============================================  ===================
+=================  ===================================================  ============  ============  ====================================
+Block              Matching and wiring                                  Area          Wiring        Own row, tt / slow_cold / fast_hot
+=================  ===================================================  ============  ============  ====================================
+ligduo_core        common-centroid rows of followers, quad, lower pair  59063 um2     1347 fF       19.9 / 20.9 / 19.8
+                   and sinks, diode dummies at every row end
+ligduo_outbuf      pair P N N P N P P N with diode dummies, mirrored    8906 um2      255 fF        6.16 / 6.41 / 5.19
+                   collector risers on TopMetal2, coil-foot MIMs
+                   beside the ports
+ligduo_bias        reference, helper and pull-down together, vbn one    690 um2       19 fF         4.51 / 5.28 / 2.99
+                   2 um line with a pin at each end
+ligduo_trimdac     31 unit sinks in one row about bit 0, a dummy at     23562 um2     1331 fF       14.70 / 11.87 / 17.54
+                   each end, steering beside its bits, cascodes at the
+                   quad-tap side
+=================  ===================================================  ============  ============  ====================================
 
-The output buffer, bias, DAC and coils are not drawn. The macro area is an
-estimate by ``make area`` (ligduo/area.py). Each undrawn block's device area
-(HBT units at the core's 6.6 um pitch, resistor and capacitor bodies, MOS
-gate areas) is scaled by the core's ratio of drawn area to device area
-(5.86), and each coil is a one-turn loop of 5 um trace with 15 um of
-clearance.
+The rows are core_doubles (2f0 above every other tone, dB), outbuf_gain
+(gain at 81 GHz, dB), bias_gain (gain at 76 GHz, dB) and dac_range (trim
+range, mV). Each block's row runs with that block alone extracted and the
+others as schematics with estimated loads, so its gain is not the macro's.
+The nets that carry the signal were held to the budgets below, read from
+the CI run's extractions with ``python3 -m ligduo.wiring``.
+
+=================================  ==============  ==============  ==============
+Net                                Budget          p side          n side
+=================================  ==============  ==============  ==============
+Buffer collectors (outp, outn)     10 fF a side    9.59 fF         9.74 fF
+Buffer bases (inp, inn)            5 fF a side     5.73 fF         5.95 fF
+DAC wiring at the quad taps        10 fF a side    1.19 fF         1.20 fF
+Core collectors (colp, coln)                       14.69 fF        14.38 fF
+Core quad taps (qp, qn)                            39.39 fF        39.23 fF
+=================================  ==============  ==============  ==============
+
+The buffer's bases miss their budget after three recorded attempts (Design
+failures, section 24), and the figure stands in signoff/pending. In the
+macro the buffer sits on the core, its input pins over the core's collector
+risers at 3.3 um either side of the centre line, so the path from the
+core's collectors to the buffer's bases is the abutment itself, well under
+the 20 um that a C-only extraction may leave uncounted. Its outputs rise at
+11.6 um either side, outp on the right and outn on the left, each beside
+its own coil foot.
+
+The macro area is the sum of the drawn blocks and an estimate for the
+coils by ``make area`` (ligduo/area.py) on the CI run's reports, each coil
+a one-turn loop of 5 um trace with 15 um of clearance.
 
 =========================================  ===================
-Part                                       Area (estimate)
+Part                                       Area
 =========================================  ===================
-Core, drawn                                58,116 um2
-Output buffer                              26,130 um2
-Bias                                       778 um2
-Trim DAC                                   37,049 um2
-Four coils                                 25,596 um2
-Macro                                      147,669 um2
+Core, drawn                                59063 um2
+Output buffer, drawn                       8906 um2
+Bias line, drawn                           690 um2
+Trim DAC, drawn                            23562 um2
+Four coils (2 x 45 pH, 2 x 115 pH)         25016 um2  (estimate)
+Macro                                      117237 um2
 =========================================  ===================
 
-The core as drawn:
+The drawn blocks follow, each with its scale bar.
 
 .. image:: img/ligduo_core_layout.png
+
+.. image:: img/ligduo_outbuf_layout.png
+
+.. image:: img/ligduo_bias_layout.png
+
+.. image:: img/ligduo_trimdac_layout.png
 
 8. Behavioural model
 --------------------
@@ -336,32 +381,52 @@ The core as drawn:
 ~~~~~~~~~~~~~
 
 model/ligduo.va is a continuous-time Verilog-A model for OpenVAF with the
-macro's pins less IREF and IPTAT. Each input is 50 ohm to VCC and each
-output a 50 ohm Norton source from VCC - vout_drop, and the supply draws
-idd. The trim pins are read against 0.6 V with a smooth step, and the code
-is the signed magnitude. The core current is
+macro's pins less IREF and IPTAT. Each input is rin to VCC and each output
+a 50 ohm Norton source from VCC - vout_drop, and the supply draws idd. The
+trim pins are read against 0.6 V with a smooth step, and the code is the
+signed magnitude. The differential input vd passes a shelf to the taps,
 
-    i = ifs tanh((drive vd - v0 - dv code) / vs)^2 + i0
+    vtap = vd (1 + drive s / ws) / (1 + s / ws),    ws = 2 pi 1 GHz
 
-where vd is the differential input. It drives a parallel R, C and a coil
-with series rdc, resonant at fc with quality factor q and rpeak at
-resonance. The tank voltage vt passes the buffer as vlim tanh(vt / vlim),
-which is the differential voltage into a 100 ohm load.
+which passes DC whole and drive from a few GHz up, so the DC transfer that
+the production trim reads keeps its own scale. The core current is
+
+    i = ifs tanh((vtap - v0 - dv code) / vs)^2 + i0
+
+It drives the core tank, a parallel R (rpeak), C and a coil with series rdc,
+resonant at fc with quality factor q, loaded by the buffer's input
+
+    iin = gin vsw tanh(vt / vsw) + cin vsw d/dt tanh(vt / vsw)
+
+whose conductance and capacitance follow the pair's transconductance and
+fall away as the tank voltage vt switches the pair. The pair passes vlim
+tanh(vt / vlim) into the output tank, normalised to a gain at resonance
+(gain at fc_out, quality factor q_out) and at DC (gain_dc), and the output
+stage limits its voltage vo to vlim_out tanh(vo / vlim_out), the
+differential voltage into a 100 ohm load.
 
 8.2 Parameters at tt
 ~~~~~~~~~~~~~~~~~~~~
 
 ``make model-sweep`` runs the model bench (``python3 -m ligduo.model``) at tt
-and keeps its card in doc/model_card.inc. The bench simulates three blocks
-of the macro through the sign-off netlist, with the core extracted.
+and keeps its card in doc/model_card.inc and its log in doc/model_fit.txt.
+The bench simulates blocks of the macro through the sign-off netlist, with
+every drawn block extracted.
 
-- The core with its collectors held at the coil feet: a DC sweep at codes 0,
-  +31 and -31 gives ifs, vs, v0, dv and i0 by a fit of the tanh-squared
-  shape, an AC run gives the quad and lower taps' transfer at each input
-  over DC, and a transient at -5 dBm gives the core's 2f0 current.
-- The tank and buffer, with the core held at the top of the drive's swing:
-  a 2f0 current into the collectors at 70, 76, 81 and 87 GHz at the core's
-  2f0 current, and at 76 GHz at half of it.
+- The core with its collectors held at the coil feet: DC sweeps at codes 0,
+  +31 and -31 give vs, v0, dv and i0 by a fit of the tanh-squared shape.
+  Transients at -15, -10, -5 and 0 dBm, 38 and 40.5 GHz in, give the core's
+  2f0 current, from which drive and ifs are fitted (the two upper levels,
+  where the buffer limits, count half), and the pin amplitudes give rin.
+- The tank and buffer at rest: a 2f0 current into the collectors, at DC and
+  from 64 to 92 GHz, gives rdc, gain_dc and the small-signal impedance and
+  transfer.
+- The tank and buffer under drive: the core's 2f0 current of each level is
+  injected at 76 and 81 GHz with the core held at that level's pin
+  amplitude. The tank is fitted first as one R, C and coil at rest, then
+  with the switched shares of its conductance and capacitance, then with
+  all six values free, its Q held to the coils' 15. The buffer is fitted to
+  its transfer at rest and its output at each swing.
 - The whole circuit at -5 dBm, 38 and 40.5 GHz in, against which the model
   is then run.
 
@@ -370,35 +435,64 @@ The fitted parameters are the following (model-sweep).
 =========  ==============  ==============================================================
 Name       Value           Meaning and source
 =========  ==============  ==============================================================
-drive      0.783           taps' transfer at fin over DC, geometric mean of both taps and
-                           both inputs (0.790 at 38 GHz, 0.776 at 40.5 GHz)
-ifs        8.58 mA         full scale, set by the core's 2f0 current at -5 dBm
-                           (3.48 mA); the DC fit gives 7.48 mA
+rin        53.8 ohm        input resistance a side, from the pin amplitudes
+drive      0.462           taps' RF drive over DC, from the 2f0 currents
+ifs        10.76 mA        full scale, from the 2f0 currents; the DC fit gives 7.48 mA
 vs         97.1 mV         tanh scale at the pins, DC fit
 v0         +0.004 mV       vertex at code 0, DC fit (no mismatch at tt)
-dv         0.473 mV        vertex shift per code, from codes -31, 0 and +31
+dv         0.474 mV        vertex shift per code, from codes -31, 0 and +31
 i0         -0.256 mA       differential current at the vertex, DC fit
-rpeak      1356 ohm        transresistance at resonance before the limit
-fc         77.6 GHz        resonance of the tuned load
-q          27.0            quality factor of the fitted pole
-rdc        6.69 ohm        coil series resistance, so that DC reads 6.66 ohm
-vlim       489 mV          buffer limit into 100 ohm
+rdc        3.92 ohm        DC transresistance at the collectors
+rpeak      494 ohm         core tank resistance at resonance, pair switched
+fc         93.8 GHz        core tank resonance, pair switched
+q          15.0            core tank Q, pair switched, at the coils' own Q
+gin        5.07 mS         buffer input conductance at balance
+cin        42.4 fF         buffer input capacitance at balance
+vsw        178 mV          tank swing that switches the buffer input away
+vlim       177 mV          input limit of the buffer pair
+gain       8.66            buffer voltage gain at the output resonance
+gain_dc    2.17            buffer voltage gain at DC
+fc_out     80.1 GHz        output resonance
+q_out      3.09            output quality factor
+vlim_out   6.15 V          output limit
 vout_drop  0.618 V         output common mode below VCC, no drive
 idd        27.1 mA         supply current under drive
 =========  ==============  ==============================================================
 
-The DC fit of the core has an rms error of 2.2% of its span, and the load
-fit misses its five points by 0.32 dB at worst. The large q and rpeak
-belong to the fitted pole and the limit together, and are not the Q and
-resistance of either coil.
+At rest the core tank resonates near 70 GHz with the buffer input's 42 fF
+and 5.1 mS across it. As the swing switches the pair, both fall away and
+the tank tunes up toward 94 GHz, which the block runs show as a collector
+impedance at 81 GHz that rises from 56 to 111 ohm between -15 and 0 dBm.
+The core tank fit misses the swings by 0.09 dB at worst, the buffer fit its
+outputs by 0.15 dB, and the core fit the 2f0 currents by 0.66 dB (at -5
+dBm, where the buffer limits). The output limit lies at its bound of ten
+times the largest output, so the pair's input limit alone holds the output.
 
 8.3 Accuracy
 ~~~~~~~~~~~~
 
 The model bench runs the whole circuit and the model at -5 dBm with the
-same source and load. The model reads 6.82 dB at 76 GHz against 6.61 dB on
-the transistors (+0.21 dB) and 6.62 dB at 81 GHz against 7.07 dB (-0.45 dB),
-within the specification's 1 dB (CI and model-sweep).
+same source and load. The model reads 7.05 dB at 76 GHz against 7.13 dB on
+the transistors (-0.08 dB) and 7.04 dB at 81 GHz against 7.12 dB (-0.08
+dB), within the specification's 1 dB (model-sweep; CI gives its own fit
+and figures in section 4).
+
+Against drive, the model holds the transistors within 1 dB from -15 to 0
+dBm at both band edges, with its largest error -0.98 dB at 76 GHz and -12
+dBm, between the fitted levels (pin-sweep, every block extracted). The
+following table gives the gain at the fitted levels.
+
+============  =====================  =====================  =====================  =====================
+Drive         Transistors, 76 GHz    Model, 76 GHz          Transistors, 81 GHz    Model, 81 GHz
+============  =====================  =====================  =====================  =====================
+-15 dBm       5.85 dB                5.23 dB                3.62 dB                3.66 dB
+-10 dBm       9.26 dB                8.39 dB                7.34 dB                6.96 dB
+-5 dBm        7.13 dB                7.05 dB                7.12 dB                7.04 dB
+0 dBm         2.45 dB                2.34 dB                2.93 dB                2.44 dB
+============  =====================  =====================  =====================  =====================
+
+The one-pole model that this one replaced read 5.8 and 8.1 dB high at -15
+dBm (Design failures, section 22).
 
 Over the band and every trim code at tt with no mismatch, the model sweep
 gives the following (model-sweep, 693 points).
@@ -406,54 +500,37 @@ gives the following (model-sweep, 693 points).
 ============================================  ==========================================
 Figure                                        Value
 ============================================  ==========================================
-Gain at code 0, 76 to 81 GHz                  6.62 to 6.89 dB
-Least gain at any code                        6.58 dB
-Suppression at code 0                         87.9 dBc or more
-Suppression at code +31 or -31                32.4 to 33.7 dBc
+Gain at code 0, 76 to 81 GHz                  7.04 to 7.13 dB
+Least gain at any code                        6.86 dB
+Suppression at code 0                         90.4 dBc or more
+Suppression at code +31 or -31                26.0 to 26.3 dBc
 Points under the -3 dB gain limit             none
-Points under the 30 dBc suppression limit     none
+Points under the 30 dBc suppression limit     244, all at codes of 20 or more
 ============================================  ==========================================
 
 The suppression at each code measures the fundamental that a vertex
 displaced by that code leaks, with no mismatch to cancel it. The
-transistors give 54.0, 49.6 and 36.0 dBc at codes 1, 5 and 31 with 38 GHz in,
-where the model gives 62.0, 48.3 and 32.4 dBc (pin-sweep). Near the null,
-the transistors' own feed-through of the fundamental sets a floor that the
-model does not hold.
-
-Against drive, the model holds the transistors within 1 dB from -9 to 0 dBm
-at 38 GHz in and from -7 to -3 dBm at 40.5 GHz in (pin-sweep). The
-following table gives the gain at both ends of the sweep.
-
-============  =====================  =====================  =====================  =====================
-Drive         Transistors, 76 GHz    Model, 76 GHz          Transistors, 81 GHz    Model, 81 GHz
-============  =====================  =====================  =====================  =====================
--15 dBm       6.88 dB                12.70 dB               4.16 dB                12.22 dB
--10 dBm       10.21 dB               11.21 dB               7.92 dB                10.95 dB
--5 dBm        6.61 dB                6.82 dB                7.07 dB                6.62 dB
-0 dBm         1.78 dB                1.05 dB                2.43 dB                0.73 dB
-============  =====================  =====================  =====================  =====================
+transistors give 54.4, 47.9 and 33.2 dBc at codes 1, 5 and 31 with 38 GHz
+in, where the model gives 55.9, 42.1 and 26.0 dBc (pin-sweep), so at large
+codes the model leaks about 7 dB more than the transistors (section 8.4).
+The model's points under 30 dBc are of that kind, at codes that no seed
+needs (the worst seed of the offset runs needs about 17).
 
 8.4 Limits of the model
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The model is fitted at one drive level and one corner, and the following
+The model is fitted at four drive levels and one corner, and the following
 departures are known.
 
-- At low drive it reads high, by up to 5.8 dB at 76 GHz and 8.1 dB at 81
-  GHz at -15 dBm. The core tank tunes lower as the swing falls (Design
-  failures, section 16), which the fitted pole does not follow, and
-  the core's shape is fitted to its DC sweep and its 2f0 current at -5 dBm
-  alone.
-- ifs is 15% above the DC fit, so the model's DC curvature is too. Its
-  vertex at the pins sits at (v0 + dv code) / drive, 28% further out than on
-  the transistors, because the offset is referred to the core, where the RF
-  drive is 0.78 of the DC drive. The fundamental leaked by a given code
-  follows the transistors (section 8.3), and the code at which the DC
-  readings of a trim match is the same, so a trim search on the model ends
-  on the transistors' code. By the same equations, the model's output step
-  per LSB is 0.90 of the transistors'.
+- The tanh-squared core takes vs from the DC sweep and its RF drive from
+  the 2f0 currents, whose shape it follows within 0.66 dB, so its gain
+  errors between the fitted levels follow that shape.
+- The code's offset enters the core after the taps' shelf, against a
+  drive of 0.46 of the pins, where the transistors' taps carry 0.78 of it,
+  so the model leaks more fundamental for a given code than the
+  transistors (section 8.3). The DC transfer, and with it the code that a
+  trim search ends on, keeps the transistors' scale.
+- ifs is 44% above the DC fit, so the model's DC curvature and its output
+  step per LSB are too.
 - One card holds one corner. Temperature, supply and process enter only
   through the fit, and ``make model-sweep`` fits tt alone.
-- The buffer limit acts on the tank voltage with no filter after it, so the
-  tones above 2f0 at the model's output are not fitted.

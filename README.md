@@ -11,15 +11,17 @@ drives 100 ohm differential. A sign-and-5-bit current DAC moves the vertex
 of the DC transfer parabola, so a tester nulls the fundamental with DC
 readings only. The macro contains no logic. The trim code arrives on static
 pins and the search runs in the tester. A Verilog-A model (model/ligduo.va)
-with a tanh-squared core, its offset and trim shift, a limiting gain and one
-resonant pole stands in for the macro in transceiver simulations. Its
-parameters are fitted on block simulations of the macro, and the datasheet
-(doc/datasheet.rst) gives them with the model's accuracy.
+with a tanh-squared core, its offset and trim shift, the core tank with the
+buffer input that switches away under swing, and the buffer as a limiter
+ahead of a second pole stands in for the macro in transceiver simulations.
+Its parameters are fitted on block simulations of the macro with every
+block extracted, and the datasheet gives them with the
+model's accuracy from -15 to 0 dBm.
 
 ```
  INP,INN ──► term ──► followers ──► level shifts ──┬──► quad (LO port) ───┐
  100 ohm     to VCC    8 units a    R1, quad tap,  └──► lower pair (RF) ──┴──► core tank ──► output buffer ──► OUTP,OUTN
-                       phase        R2, lower tap       ▲                      50 pH, Q 15    10 mA pair,      100 ohm
+                       phase        R2, lower tap       ▲                      45 pH, Q 15    10 mA pair,      100 ohm
                                                         │ DAC sinks at the quad tap           115 pH, Q 15
  TRIM_SIGN, TRIM4..TRIM0, IPTAT ──► trim DAC ───────────┘
  IREF ──► bias line ──► string sinks, core tail, buffer tail
@@ -30,10 +32,11 @@ parameters are fitted on block simulations of the macro, and the datasheet
 The figures below come from the sign-off run `signoff run signoff/ligduo.toml`
 that .ci/run made on a clean clone of the circuits and layout in this commit
 (build/signoff/ligduo/report.json and spec/table.md). The whole of .ci/run
-took 24 minutes (1429 s) on 8 cores, and both configurations ended SIGNOFF
-PASS. The core (followers, level shifts, quad, lower pair, tail
-and loads) is simulated from the extraction of its layout, and the other
-blocks from their schematics with estimated wire loads. Each limit is the
+took 23.5 minutes (1412 s) on 8 cores, and all five configurations in
+signoff/ ended SIGNOFF PASS. Every row is simulated with the four drawn
+blocks (core, output buffer, bias line and trim DAC) from the extractions
+of their layouts. Estimated wire loads stay only on the top-level nets
+between blocks, and the coils are lumped Q 15 models. Each limit is the
 specification's, or the project's own where the row says so.
 
 The following table gives each row at typical and its worst case over the
@@ -42,107 +45,163 @@ the mismatch samples that the row holds.
 
 | Row | Limit | Typical | Worst | Where worst | Source |
 |---|---|---|---|---|---|
-| Conversion gain, 76 GHz | at least -3 dB | 6.61 dB | 2.14 dB | slow_hot_fastpassives | core extracted |
-| Conversion gain, 81 GHz | at least -3 dB | 7.07 dB | 0.49 dB | slow_hot_fastpassives | core extracted |
-| Fundamental suppression after trim, 76 GHz | at least 30 dBc | 50.5 dBc (worst of 10 seeds) | 44.2 dBc | slow_hot_fastpassives, seed 10 | core extracted |
-| Fundamental suppression after trim, 81 GHz | at least 30 dBc | 53.1 dBc (worst of 10 seeds) | 39.5 dBc | slow_hot, seed 10 | core extracted |
-| Residual offset after trim, 27 C, 3.3 V | at most 0.4 mV | 0.19 mV (worst of 10 seeds) | 0.19 mV | tt, seed 1 | core extracted |
-| Trim range, smaller sign | at least 6 mV | 14.7 mV | 11.9 mV | slow_cold | core extracted |
-| Peak npn13G2 Vce with signal, 3.465 V | at most 1.5 V | 1.396 V (tt, -40 C, 3.465 V) | 1.423 V | slow_cold, -40 C, 3.465 V | core extracted |
-| DC power, 3.3 V | at most 150 mW | 89.5 mW | | tt only | core extracted |
-| 2f0 above every other tone | at least 0 dB | 18.9 dB | 18.9 dB | tt | core extracted |
-| Output ringing with no drive | at most 1 mV | 0.02 mV | 0.11 mV | slow_hot | core extracted |
-| Model gain error, 76 GHz | at most 1 dB | 0.21 dB | | tt only | model against core extracted |
-| Model gain error, 81 GHz | at most 1 dB | 0.45 dB | | tt only | model against core extracted |
-| Peak npn13G2 Vce, trim codes 0, 1, 31 (own row) | at most 1.5 V | 1.399 V (tt, -40 C, 3.465 V) | 1.427 V | slow_cold, -40 C, 3.465 V | core extracted |
-| Peak sg13_lv voltage, also IREF absent (own row) | at most 1.32 V | 1.212 V (tt, -40 C, 3.465 V) | 1.212 V | tt, -40 C, 3.465 V | core extracted |
-| Kit resistor current against its rating (own row) | at most 1 | 0.59 (tt, 105 C, 3.465 V) | 0.65 | fast_hot, 105 C, 3.465 V | core extracted |
-| Output step per LSB, 27 C (own row) | at least 100 uV | 221 uV | | tt only | core extracted |
-| Output step per LSB with a coil-loaded driver (own row) | at least 100 uV | 221 uV | | tt only | core extracted |
-| Resonance of the model's tuned load (own row) | 76 to 81 GHz | 77.6 GHz | | tt only | model |
-| Least model gain over 11 inputs (own row) | at least -3 dB | 6.62 dB | | tt only | model |
+| Conversion gain, 76 GHz | at least -3 dB | 7.12 dB | 1.47 dB | slow_hot_fastpassives | four blocks extracted |
+| Conversion gain, 81 GHz | at least -3 dB | 7.12 dB | 0.11 dB | slow_hot_fastpassives | four blocks extracted |
+| Fundamental suppression after trim, 76 GHz | at least 30 dBc | 50.98 dBc (worst of 10 seeds) | 41.11 dBc | slow_hot, seed 9 | four blocks extracted |
+| Fundamental suppression after trim, 81 GHz | at least 30 dBc | 52.34 dBc (worst of 10 seeds) | 35.95 dBc | slow_hot, seed 9 | four blocks extracted |
+| Residual offset after trim, 27 C, 3.3 V | at most 0.4 mV | 0.22 mV (worst of 10 seeds) | 0.22 mV | tt, seed 6 | four blocks extracted |
+| Trim range, smaller sign | at least 6 mV | 14.7 mV | 11.9 mV | slow_cold | four blocks extracted |
+| Peak npn13G2 Vce with signal, 3.465 V | at most 1.5 V | 1.360 V (tt, -40 C, 3.465 V) | 1.421 V | fast_hot, 105 C, 3.465 V | four blocks extracted |
+| DC power, 3.3 V | at most 150 mW | 89.5 mW | | tt only | four blocks extracted |
+| 2f0 above every other tone | at least 0 dB | 25.2 dB | 25.2 dB | tt | four blocks extracted |
+| Output ringing with no drive | at most 1 mV | 0.03 mV | 0.13 mV | slow_cold | four blocks extracted |
+| Model gain error, 76 GHz | at most 1 dB | 0.09 dB | | tt only | model against four blocks extracted |
+| Model gain error, 81 GHz | at most 1 dB | 0.09 dB | | tt only | model against four blocks extracted |
+| Peak npn13G2 Vce, trim codes 0, 1, 31 (own row) | at most 1.5 V | 1.371 V (tt, -40 C, 3.465 V) | 1.421 V | fast_hot, 105 C, 3.465 V | four blocks extracted |
+| Peak sg13_lv voltage, also IREF absent (own row) | at most 1.32 V | 1.212 V (tt, -40 C, 3.465 V) | 1.212 V | tt, -40 C, 3.465 V | four blocks extracted |
+| Kit resistor current against its rating (own row) | at most 1 | 0.59 (tt, 105 C, 3.465 V) | 0.65 | fast_hot, 105 C, 3.465 V | four blocks extracted |
+| Output step per LSB, 27 C, 3.3 V (own row) | at least 100 uV | 283 uV | 140 uV | slow_hot_fastpassives | four blocks extracted |
+| Output step per LSB with a coil-loaded driver (own row) | at least 100 uV | 283 uV | 140 uV | slow_hot_fastpassives | four blocks extracted |
+| Resonance of the model's tuned load (own row) | 76 to 81 GHz | 78.0 GHz | | tt only | model |
+| Least model gain over 11 inputs (own row) | at least -3 dB | 7.03 dB | | tt only | model |
 
-The stretch goals read as follows. Gain of +3 dB is met at typical (6.6 and
-7.1 dB) and missed at the slow hot corners (0.49 dB at
-slow_hot_fastpassives). Suppression of 40 dBc is missed in 2 of the 100 runs,
-both at 81 GHz (39.55 dBc at worst, slow_hot, seed 10). The offset before
-trim is 4.55 mV sigma over the 10 CI seeds, against a budget of 3 mV, and
-doc/offset.rst gives the 50-seed runs of `make offset-mc`.
+The trim runs at 27 C and 3.3 V on every process, so the step rows are
+judged at the process of each of the five corners: 283 uV on the typical,
+227 uV on the slow and 342 uV on the fast process, and 140 uV on the slow
+process with fast passives.
+
+The stretch goals read as follows. Gain of +3 dB is met at typical (7.12
+and 7.12 dB) and missed at the slow hot corners (1.47 and 0.11 dB at
+slow_hot_fastpassives). Suppression of 40 dBc is met in all 50 runs at 76
+GHz and missed in 2 of the 50 at 81 GHz (35.95 dBc, slow_hot, seed 9, and
+37.23 dBc, slow_hot_fastpassives, seed 9). The offset before trim is 4.57
+mV sigma over the 10 CI seeds, against a budget of 3 mV, and Offset before
+trim gives the 50-seed runs of `make offset-mc`.
 
 What is not met is listed in signoff/pending, which CI prints: the offset
-budget before trim, with its three recorded attempts, and two mismatch seeds
-of the offset run that do not converge. The datasheet (doc/datasheet.rst)
-gives the rest: pins and operating conditions, the production trim with the
-offset before and after it and the codes found, the typical curves, the
-areas, and the behavioural model with its parameters and accuracy.
+budget before trim and the output buffer's base wiring, each with its three
+recorded attempts, and the on-chip fundamental detector, which is not built
+yet. The datasheet gives the rest: pins and operating
+conditions, the production trim with the offset before and after it and
+the codes found, the typical curves, the layout with the areas, and the
+behavioural model with its parameters and accuracy.
 
 The macro holds no logic, so the specification's checks on logic (a
 self-checking bench, a reset test in Icarus and the kit's OpenROAD flow) do
 not apply. The trim code arrives on six static pins, and the search that
 sets it runs in the tester.
 
-The two curves below are generated by `make plots` (ligduo/plots.py) from the
-typical tran and trim_range runs, with the core extracted. The first shows
-the output tones into 100 ohm at both band edges, the second the DC transfer
-at trim codes -31, 0 and +31, whose vertex the trim moves.
+The two curves below are generated by `make plots` (ligduo/plots.py) from
+tt runs of the tran and trim_range benches with the four blocks extracted.
+The first shows the output tones into 100 ohm at both band edges, the
+second the DC transfer at trim codes -31, 0 and +31, whose vertex the trim
+moves.
 
 ![Output spectrum at typical](doc/img/spectrum_tt.png)
 
 ![DC transfer at three trim codes](doc/img/trim_transfer_tt.png)
 
-## 2 Drawn core
+## 2 Drawn blocks
 
-The core is drawn by layout/ligduo_core.py from the kit's PCells, and
-`signoff run signoff/ligduo_core.toml` judges it. The same CI run gave the
-following figures.
+Each of the four blocks is drawn by its own script in layout/ from the
+kit's PCells, with one shared module of kit layers, via stacks and PCell
+calls (layout/kit.py). Each has its configuration in signoff/, which judges
+DRC, LVS, the C-only extraction and the block's own row at tt, slow_cold and
+fast_hot in the whole circuit. The same CI run gave the following figures;
+the wiring is the extraction's capacitance on the block's nets
+(`<block>.wiring_fF`).
 
-| Figure | Value |
-|---|---|
-| DRC, LVS, extraction | pass, pass, pass |
-| core_doubles, 2f0 above every other tone, whole circuit | 18.9 dB at tt, 19.9 dB at slow_cold, 19.0 dB at fast_hot |
-| Area (ligduo_core.area_um2) | 58116 um2 |
-| Wiring capacitance (ligduo_core.wiring_fF) | 1121 fF |
-| Own offset, vertex at code 0 with no mismatch, tt | 0.0214 mV |
-| Planted fault (a quad collector on the other coil foot) | caught by LVS |
+| Block | DRC, LVS, extraction | Own row, tt / slow_cold / fast_hot | Area | Wiring |
+|---|---|---|---|---|
+| ligduo_core | pass | core_doubles, 2f0 above every other tone: 19.9 / 20.9 / 19.8 dB | 59063 um2 | 1347 fF |
+| ligduo_outbuf | pass | outbuf_gain, gain at 81 GHz: 6.16 / 6.41 / 5.19 dB | 8906 um2 | 255 fF |
+| ligduo_bias | pass | bias_gain, gain at 76 GHz: 4.51 / 5.28 / 2.99 dB | 690 um2 | 19 fF |
+| ligduo_trimdac | pass | dac_range, trim range: 14.70 / 11.87 / 17.54 mV | 23562 um2 | 1331 fF |
 
-The follower pair, the quad, the lower pair and the string sinks are
-common-centroid rows with shorted dummies at their ends, the two phases
-mirror each other about the vertical axis, and R1 and R2 are drawn as halves
-interleaved with the other phase's. The quad sits over the lower pair, so
-its emitters drop straight onto the lower-pair collectors, and its
-collector rails rise on TopMetal1 to the coil ports. The two risers are not
-of equal length (10.7 and 7.8 um of TopMetal1), because the coln riser
-crosses the colp rail, so the rule of equal rails to both coil feet is met
-by the Metal5 rails but not by the risers. The difference is about 0.3 fF,
-and the extraction gives 14.7 fF of wiring on colp and 14.4 fF on coln.
-The picture below is drawn from the GDS by `make layout-png`
-(layout/picture.py).
+Each block's own row runs with only that block extracted and the others
+as schematics with estimated loads, so its gain differs from the macro's.
+The macro area from `make area` is 117237 um2: the four drawn blocks and
+25016 um2 estimated for the four coils (45, 45, 115 and 115 pH, one-turn
+loops of 5 um trace with 15 um clearance). Two planted faults run in the
+block configurations, a quad collector moved to the other coil foot (caught
+by LVS) and the DAC's sign switches swapped (caught by dac_range), and two
+in the macro's (the DAC swap, caught by trim_range, and core coils a decade
+too large, caught by model_tune).
+
+The nets that carry the signal have the following wiring, read from the
+same extractions with `python3 -m ligduo.wiring`.
+
+| Net | Budget | p side | n side |
+|---|---|---|---|
+| Buffer collectors (outp, outn) | at most 10 fF a side | 9.59 fF | 9.74 fF |
+| Buffer bases (inp, inn) | at most 5 fF a side | 5.73 fF | 5.95 fF |
+| DAC wiring at the quad taps (qp, qn) | at most 10 fF a side | 1.19 fF | 1.20 fF |
+| Core collectors (colp, coln) | | 14.69 fF | 14.38 fF |
+
+The buffer's bases miss their budget after three recorded attempts
+(Design failures, section 24), and the figure stands in signoff/pending. The buffer sits on the core with
+its input pins over the core's collector risers, so the path from the
+core's collectors to the buffer's bases is the abutment itself, under the
+20 um that a C-only extraction may leave uncounted. At
+slow_hot_fastpassives, with the earlier 50 pH core coils in both runs, the
+drawn buffer, bias line and DAC took the gain from 2.22 and 0.56 dB to 1.53
+and -0.41 dB, a cost of 0.69 dB at 76 GHz and 0.97 dB at 81 GHz against the
+1.4 dB allowed (Crossings of the ranges, section 5). The core coils were
+then retuned to 45 pH on the extraction (Design failures, section 26),
+which gives the 0.11 dB at 81 GHz in the table above.
+
+The core's follower pair, quad, lower pair and string sinks are
+common-centroid rows with diode-connected dummies at their ends, fed from
+VCC through 260 kohm so that every device has a DC path at zero bias. The
+two phases mirror each other about the vertical axis, and R1 and R2 are
+drawn as halves interleaved with the other phase's. The quad's collector
+risers to the coil ports are 10.7 and 7.8 um of TopMetal1, because the coln
+riser crosses the colp rail. The buffer pair is one row P N N P N P P N of
+5.8 um pitch with diode dummies and mirrored collector risers on TopMetal2.
+The DAC's 31 unit sinks sit in one row about bit 0, each bit spread about
+the centre, with a dummy at each end. The pictures below are drawn from the
+GDS by `make layout-png` (layout/picture.py).
 
 ![Drawn core](doc/img/ligduo_core_layout.png)
 
+![Drawn output buffer](doc/img/ligduo_outbuf_layout.png)
+
+![Drawn bias line](doc/img/ligduo_bias_layout.png)
+
+![Drawn trim DAC](doc/img/ligduo_trimdac_layout.png)
+
 ## 3 Device margins
 
-Every peak below comes from the tran runs of the same sign-off run, 38 and
-40.5 GHz at -5 dBm, over the five corners and their 3.465 V points at -40
-and 105 C. A forward Vbc stands where it stays well below the bias at which
-an npn13G2's base current starts to rise at that temperature: 0.75 V at -40
-C, 0.65 V at 27 C and 0.55 V at 105 C. These knees come from DC sweeps of
-one unit outside CI, with Vbe held at 0.93, 0.86 and 0.78 V and the wcs
-HBT models at -40 C and the typical ones at 27 and 105 C. Below those points the collector current
-falls only as it would from the Early effect, and the base current does not
-grow.
+Every peak below comes from the tran and stress runs of the same sign-off
+run, 38 and 40.5 GHz at -5 dBm, over the five corners and their 3.465 V
+points at -40 and 105 C, with trim codes 0, 1 and 31 of each sign in the
+stress runs. A forward Vbc stands where it stays well below the bias at
+which an npn13G2's base current starts to rise at that temperature: 0.75 V
+at -40 C, 0.65 V at 27 C and 0.55 V at 105 C. These knees come from DC
+sweeps of one unit outside CI, with Vbe held at 0.93, 0.86 and 0.78 V and
+the wcs HBT models at -40 C and the typical ones at 27 and 105 C. Below
+those points the collector current falls only as it would from the Early
+effect, and the base current does not grow.
 
 | Device | Peak Vce | Largest forward Vbc, -40 / 27 / 105 C | Why it stands |
 |---|---|---|---|
-| followers | 1.027 V (slow_hot_fastpassives, -40 C, 3.465 V) | +0.14 / +0.13 / +0.13 V | Vbc at least 0.42 V below the knee, Vce 0.47 V below 1.5 V |
+| followers | 1.028 V (slow_hot_fastpassives, -40 C, 3.465 V) | +0.14 / +0.13 / +0.14 V | Vbc at least 0.41 V below the knee, Vce 0.47 V below 1.5 V |
 | string sinks | 1.366 V (fast_hot) | +0.14 / -0.25 / -0.07 V | Vbc at least 0.61 V below the knee, Vce 0.13 V below 1.5 V |
-| quad | 1.393 V (fast_hot, -40 C, 3.465 V) | +0.32 / +0.24 / +0.22 V | Vbc at least 0.33 V below the knee, Vce 0.11 V below 1.5 V |
-| lower pair | 0.768 V (slow_cold, 105 C, 3.465 V) | +0.51 / +0.39 / +0.36 V | Vbc at least 0.19 V below the knee, Vce 0.73 V below 1.5 V |
+| quad | 1.350 V (slow_hot_fastpassives, -40 C, 3.465 V) | +0.24 / +0.20 / +0.18 V | Vbc at least 0.37 V below the knee, Vce 0.15 V below 1.5 V |
+| lower pair | 0.785 V (slow_cold, 105 C, 3.465 V) | +0.52 / +0.39 / +0.37 V | Vbc at least 0.18 V below the knee, Vce 0.72 V below 1.5 V |
 | core tail | 1.307 V (fast_hot) | +0.41 / -0.01 / +0.06 V | Vbc at least 0.34 V below the knee, Vce 0.19 V below 1.5 V |
-| buffer pair | 1.423 V (slow_cold, -40 C, 3.465 V) | +0.57 / +0.46 / +0.42 V | Vbc at least 0.13 V below the knee, Vce 0.08 V below 1.5 V |
-| buffer cascode | 1.084 V (fast_hot, -40 C, 3.465 V) | +0.29 / +0.15 / +0.09 V | Vbc at least 0.46 V below the knee, Vce 0.42 V below 1.5 V |
-| buffer tail | 1.089 V (fast_hot) | +0.47 / +0.11 / +0.23 V | Vbc at least 0.28 V below the knee, Vce 0.41 V below 1.5 V |
-| bias helper | 1.421 V (fast_hot) | +0.30 / -0.15 / +0.00 V | Vbc at least 0.45 V below the knee, Vce 0.08 V below 1.5 V |
+| buffer pair | 1.397 V (slow_cold, -40 C, 3.465 V) | +0.56 / +0.37 / +0.37 V | Vbc at least 0.18 V below the knee, Vce 0.10 V below 1.5 V |
+| buffer cascode | 1.038 V (fast_hot, -40 C, 3.465 V) | +0.29 / +0.14 / +0.09 V | Vbc at least 0.46 V below the knee, Vce 0.46 V below 1.5 V |
+| buffer tail | 1.087 V (fast_hot) | +0.48 / +0.11 / +0.23 V | Vbc at least 0.27 V below the knee, Vce 0.41 V below 1.5 V |
+| bias helper | 1.421 V (fast_hot) | +0.30 / -0.14 / +0.00 V | Vbc at least 0.45 V below the knee, Vce 0.08 V below 1.5 V |
+| bias reference | 1.331 V (slow_hot_fastpassives, -40 C, 3.465 V) | -0.37 / -0.35 / -0.24 V | Vbc reverse, Vce 0.17 V below 1.5 V |
+| DAC output cascodes | 1.039 V (fast_hot, -40 C, 3.465 V) | +0.06 / +0.08 / +0.11 V | Vbc at least 0.44 V below the knee, Vce 0.46 V below 1.5 V |
+| other DAC devices | 1.000 V (slow_hot_fastpassives, -40 C, 3.465 V) | +0.07 / -0.02 / -0.02 V | Vbc at least 0.57 V below the knee, Vce 0.50 V below 1.5 V |
+
+The fast_hot corner is itself at 105 C and 3.465 V. The table was read from
+the CI run's raw files by a scratch script outside the repository, which
+groups the npn13G2 devices of the extracted netlist by their nets and skips
+the diode-connected dummies, whose Vbc is zero and whose Vce is one Vbe.
 
 ## 4 Use
 
@@ -150,19 +209,20 @@ Two commands cover normal work.
 
 | Command | Does |
 |---|---|
-| `make` | builds the project venv and the core GDS on first use, then runs the whole-circuit transient at typical and prints its tones |
-| `make test` | runs pytest, then `signoff run` on signoff/ligduo.toml and signoff/ligduo_core.toml |
+| `make` | builds the project venv and the four blocks' GDS on first use, then runs the whole-circuit transient at typical and prints its tones |
+| `make test` | runs pytest, then `signoff run` on every configuration in signoff/ |
 
 Other targets are `make sim BENCH=trim CORNER=slow_cold` for one bench at one
-corner, `make layout` and `make layout-png` for the drawn core and its
-picture, `make crossings` for the runs at the crossings of the ranges
-(doc/crossings.rst), `make offset-mc CORNER=tt` for the 50-seed offset Monte
-Carlo at 27 C and 3.3 V on one process (doc/offset.rst), and `make plots` for
+corner, `make layout` and `make layout-png` for the four drawn blocks and
+their pictures, `make crossings` for the runs at the crossings of the ranges
+(Crossings of the ranges), `make offset-mc CORNER=tt` for the 50-seed offset Monte
+Carlo at 27 C and 3.3 V on one process (Offset before trim), and `make plots` for
 the datasheet curves in doc/img. `make model` compiles the Verilog-A model,
 `make model-sweep` fits it at tt and runs it over 11 inputs and every trim
 code (doc/model_sweep.csv), `make pin-sweep` runs the whole circuit and the
 model from -15 to 0 dBm (doc/pin_sweep.csv), and `make area` gives the macro
-area estimate from the core area of the last `make test`.
+area from the drawn blocks' areas of the last `make test` and the coils'
+estimate.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice 45 (with libngspice), OpenVAF, KLayout and the IHP
@@ -198,7 +258,7 @@ returned to VCC would short the tester's forcing.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level ligduo.sp |
 | model/ | the Verilog-A behavioural model |
-| layout/ | the KLayout script of the drawn core and its picture |
+| layout/ | one KLayout script a drawn block, the shared module of kit layers, via stacks and PCell calls (kit.py), and the picture script |
 | tb/ | ngspice testbench decks |
 | ligduo/ | Python measurement, trim search, model fit, sweeps and bench post-processing |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
