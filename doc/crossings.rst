@@ -9,7 +9,12 @@ Most locked corners of Ligduo put slow devices with slow passives and fast
 devices with fast passives. The crossings below pair the other ends of the
 specification's ranges (3.135 to 3.465 V, -40 to 105 C, ss and ff MOS, wcs
 and bcs HBTs, resistors and capacitors), and the shortest bench of each
-block is run once at each of them, outside CI.
+block is run once at each of them, outside CI. The run recorded here was
+made before the solver change of Design failures, section 27 (operating
+points from gmin stepping, KLU in the transients of the tran and stress
+decks and of the trim and model benches), which gave the same gain and
+suppression to 1e-4 dB on a scratch transient; the crossings were not run
+again after it.
 
 1. Crossings
 ------------

@@ -13,8 +13,11 @@ vertices with ``python3 -m ligduo.offset``. The figures below come from
 ``make offset-mc CORNER=tt``, ``CORNER=slow_cold`` and ``CORNER=fast_hot``
 on the circuits of this commit, with all four drawn blocks (core, output
 buffer, bias line and trim DAC) extracted from their layouts. No simulation
-option helps convergence: the rshunt and gmin options of the earlier runs
-are gone.
+option adds conductance: the rshunt and gmin options of the earlier runs
+are gone. These runs were made before every operating point started with
+gmin stepping (.options noopiter, Design failures, section 27), which skips
+the direct Newton start and gave the same point to 1 nV on the trim deck;
+they were not run again.
 
 1. Result
 ---------
