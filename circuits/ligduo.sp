@@ -31,15 +31,15 @@ xdac    vcc vss iptat trim_sign trim4 trim3 trim2 trim1 trim0 qp qn  ligduo_trim
 * --------------------------------------------------------------------------
 
 * Both coils were set by the large-signal transient with every block
-* extracted. The drawn buffer's bases tuned the core tank down, and 50 pH
-* then gave 7.7 and 6.4 dB at tt and -0.4 dB at 81 GHz at the slow hot
-* corner with fast passives. 45 pH holds both band edges at 7.1 dB at tt
-* and gives 1.5 and 0.1 dB at that corner. The buffer's 115 pH was set on
-* the extracted core and stays.
-xlcp    colp   cfootp  ligduo_coil  l=45p
-xlcn    coln   cfootn  ligduo_coil  l=45p
-xlbp    outp   bfootp  ligduo_coil  l=115p
-xlbn    outn   bfootn  ligduo_coil  l=115p
+* extracted. The neutralised buffer no longer loads the core tank with its
+* Miller capacitance, so the core coils went from 45 to 48 pH, which holds
+* both band edges at 7.2 to 7.3 dB at tt and gives 1.1 dB at 81 GHz at the
+* slow hot corner with fast passives. The buffer's own tank peaks in drive
+* at 95 pH.
+xlcp    colp   cfootp  ligduo_coil  l=48p
+xlcn    coln   cfootn  ligduo_coil  l=48p
+xlbp    outp   bfootp  ligduo_coil  l=95p
+xlbn    outn   bfootn  ligduo_coil  l=95p
 
 * --------------------------------------------------------------------------
 * Estimated wire loads between blocks

@@ -19,6 +19,19 @@ xqbn3    outn   inn    eb     vss  npn13G2  Nx=1
 xqbn4    outn   inn    eb     vss  npn13G2  Nx=1
 
 * --------------------------------------------------------------------------
+* Neutralisation
+* --------------------------------------------------------------------------
+
+* Each base drives the opposite collector through about the pair's own
+* base-collector capacitance, so the core tank and the output tank, both
+* inductive below the band, no longer close a loop through Cbc. 1.9 um
+* (5.7 fF) sits mid-window, because over the locked corners and the
+* crossings of HBTs against passives the output stayed passive from 1.7 to
+* 2.1 um. The drawn route adds about 0.5 fF in parallel.
+xcnp    inp    outn   cap_cmim             w=1.9u  l=1.9u
+xcnn    inn    outp   cap_cmim             w=1.9u  l=1.9u
+
+* --------------------------------------------------------------------------
 * Tail, 10 mA
 * --------------------------------------------------------------------------
 
@@ -50,7 +63,7 @@ xqbc5    eb     cascode ct     vss  npn13G2  Nx=1
 xrcsp   inp    cascode vss    rppd          w=1u    l=20.5u
 xrcsn   inn    cascode vss    rppd          w=1u    l=20.5u
 xrcsb   cascode vss    vss    rppd          w=1u    l=26.4u
-* 1 pF holds the base at 2f0, drawn as two halves beyond the coil-foot MIMs
+* 1 pF holds the base at 2f0, drawn as two halves beside the foot MIM
 xccs1   cascode vss    cap_cmim             w=26u   l=13u
 xccs2   cascode vss    cap_cmim             w=26u   l=13u
 
@@ -64,9 +77,11 @@ xccs2   cascode vss    cap_cmim             w=26u   l=13u
 * inside the rppd rating.
 xrdcp   vcc    footp  vss    rppd          w=10u   l=5.0u
 xrdcn   vcc    footn  vss    rppd          w=10u   l=5.0u
-* 2 pF holds each coil foot at RF
-xcftp   footp  vss    cap_cmim             w=36u   l=36u
-xcftn   footn  vss    cap_cmim             w=36u   l=36u
+* 1 pF from foot to foot holds both feet at RF in differential mode, as 2 pF
+* a foot to ground would. The common mode sees the coils through the 137 ohm
+* returns instead of a tank, which keeps its output conductance positive up
+* to 300 GHz.
+xcft    footp  footn  cap_cmim             w=26u   l=26u
 
 * --------------------------------------------------------------------------
 * Row-end dummies

@@ -221,7 +221,63 @@ work.
      - the suppression stretch rows (40 dBc) at every corner; a 50-seed
        suppression run at slow_hot.
 
-4. Checked and found sound
+4. Review of the third landing
+------------------------------
+
+The drawn macro was read as netlists and waveforms and run from a clean
+clone with loads, seeds and crossings that the project's runs never use.
+The table lists the three findings on the output's stability, all fixed in
+this drawing of the output buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - With the 100 ohm load removed and no drive, the macro oscillated at
+       65 to 67 GHz with about 4 V peak to peak differential at tt, and the
+       buffer pair reached 2.37 V Vce. The output reflection against 100
+       ohm exceeded 0 dB from 47 to 75 GHz (+3.4 dB at fast_hot), because
+       the core tank and the output tank, both inductive below the band,
+       closed a loop through the pair's base-collector capacitance.
+     - high
+     - A 5.7 fF cap_cmim from each buffer base to the opposite collector
+       cancels that feedback, sized mid-window over the locked corners and
+       the crossings of HBTs against passives. The buffer coils were
+       retuned to 95 pH in drive (Design failures, sections 28 and 29).
+     - stable_mu row (mu at least 1 from 1 to 300 GHz); kick_ring row,
+       open output and 30 fF a side; make crossings; the
+       outbuf_neutralisation_removed fault.
+   * - O2
+     - The output's common mode had negative conductance from about 104 to
+       130 GHz (-3.87 mS a side at tt), because the pair's common emitter
+       sees only the tail cascode's capacitance, and the coils against two
+       foot MIMs to ground made a common-mode tank near 120 GHz. A
+       transformer's centre tap of about 110 pH a side would oscillate.
+     - high
+     - One MIM between the two coil feet replaces the two MIMs to ground.
+       It holds the feet in differential mode only, so the common mode sees
+       the coils through the 137 ohm returns, and its conductance stays
+       positive to 300 GHz.
+     - stable_common_mode row; kick_ring row, 110 pH a side in common mode.
+   * - O3
+     - Small capacitive loads were the dangerous ones (30 and 50 fF a side
+       put the resonance inside the band of negative conductance), and a
+       stable buffer driven into an open output still swings past 1.5 V
+       Vce.
+     - medium
+     - The kicks run with 30 fF a side in CI, and with 10 and 50 fF and 60
+       and 220 pH outside it (make kick-loads). The datasheet states the
+       load range over which the peak Vce holds 1.5 V (make load-line).
+     - open_load_tones row (no tone off the harmonics within 40 dB of 2f0,
+       open and 30 fF); make crossings with the stability benches.
+
+5. Checked and found sound
 --------------------------
 
 The reviewers also worked through the sign of the trim and its injection
@@ -230,4 +286,5 @@ against the termination to VCC, the phase of the two taps with their MIM
 bypass, the fundamental rejection of two tanks with 2 mV of drift, the
 power, the trim range at slow_cold and fast_hot, and the simulation time.
 Oscillation of the tuned buffer did not hold once its input loading was
-counted. The stable row still covers it.
+counted into 100 ohm, which is the load that the stable row used. It did
+hold with the output open (O1).

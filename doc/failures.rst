@@ -384,3 +384,160 @@ of the tank fit ran out of its default 600 evaluations, so the bench
 failed instead of reporting a detuned load. That stage now has 3000 and
 ends after 765, and the patched circuit gives model_tune 60 GHz (make
 sim, model at tt, on a patched copy).
+
+28. Oscillation with the output not loaded by 100 ohm
+-----------------------------------------------------
+
+Every bench loaded the output with 100 ohm differential, and every row
+passed. With the load removed and no drive the macro oscillated at 65 to
+67 GHz, about 4 V peak to peak differential at tt, and each output swung
+from 1.6 to 4.0 V, which took the buffer pair to 2.37 V Vce. The stability
+bench's arithmetic on the landed extraction (scratch decks outside the
+repository, code 0, no load) gave the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least mu
+     - Largest output reflection
+     - Least differential output conductance
+     - Least common-mode conductance a side
+   * - tt
+     - 0.711 at 67 GHz
+     - +2.96 dB
+     - -1.74 mS
+     - -3.87 mS at 124 GHz
+   * - slow_cold
+     - 0.736 at 66 GHz
+     - +2.66 dB
+     - -1.56 mS
+     - -3.05 mS at 121 GHz
+   * - fast_hot
+     - 0.677 at 70 GHz
+     - +3.39 dB
+     - -2.04 mS
+     - -4.60 mS at 126 GHz
+   * - slow_hot
+     - 0.949 at 62 GHz
+     - +0.45 dB
+     - -0.27 mS
+     - -2.27 mS at 117 GHz
+   * - slow_hot_fastpassives
+     - 0.973 at 62 GHz
+     - +0.24 dB
+     - -0.14 mS
+     - -1.95 mS at 117 GHz
+
+Both modes close their loop through the buffer pair's bases. A 10 pF
+capacitor across the two bases removed the differential negative
+conductance and left the common mode as it was. 10 pF from each base to
+ground removed both. 10 pF from the pair's common emitter to ground removed
+only the common-mode one (+1.61 mS at tt). The differential loop is the
+tuned-base, tuned-collector oscillator: the core tank at the bases and the
+output tank at the collectors, both inductive below their resonances, are
+joined by the pair's base-collector capacitance. In common mode the pair's
+emitter sees only the tail cascode's capacitance, so the bases show a
+negative resistance, and the base-collector capacitance couples it to the
+output's common-mode tank, the coils against the two foot MIMs to ground,
+which resonates near 120 GHz.
+
+29. Stability candidates
+------------------------
+
+Each candidate below was run on the landed extraction with scratch decks
+outside the repository: the stability bench's arithmetic at tt and the
+tran bench's gain at slow_hot_fastpassives, 81 GHz (0.11 dB before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Differential output conductance, tt
+     - Common mode
+     - Gain at 81 GHz, slow_hot_fastpassives
+   * - 20 ohm in series with each buffer base
+     - +1.22 mS
+     - -1.66 mS
+     - -3.88 dB
+   * - 40 ohm in series with each buffer base
+     - +2.14 mS
+     - -0.39 mS
+     - not run
+   * - 400 ohm across each buffer coil
+     - -0.43 mS
+     - -1.33 mS
+     - -0.48 dB (with the foot MIM below)
+   * - 235 ohm across each buffer coil
+     - +0.49 mS
+     - +0.45 mS
+     - not run
+   * - one foot MIM between the two coil feet, no other change
+     - -1.76 mS
+     - +7.05 mS
+     - not run
+   * - 5 fF crossed neutralisation and that foot MIM
+     - +0.37 mS
+     - +7.29 mS
+     - 1.28 dB
+
+A base resistor damps the core tank through the buffer's input capacitance
+and costs 4 dB at the slow hot corner. A resistive shunt across the output
+tank must exceed the pair's negative conductance at every corner (2.04 mS
+at fast_hot), which 400 ohm a side does not and 235 ohm a side barely
+does, at about 1.4 dB. Crossed capacitors from each base to the opposite
+collector cancel the base-collector feedback in differential mode and add
+to it in common mode. A single MIM between the two coil feet holds both
+feet at RF in differential mode only, so the common mode sees the coils in
+series with the 137 ohm returns, and that mode's tank loses its Q. The two
+together remove both loops and raise the gain, because the pair's Miller
+capacitance no longer loads the core tank.
+
+The neutralising capacitance was swept with ideal capacitors and then with
+cap_cmim over the five locked corners and the four crossings of HBTs
+against passives, with 95 pH buffer coils. The least differential output
+conductance over those nine corners was +0.10 mS at 1.7 um (4.9 fF),
++0.59 mS at 1.9 um (5.7 fF) and +0.02 mS at 2.1 um (6.8 fF). Under that
+window the output fails near 68 GHz, and above it near 90 GHz, first at
+the fast HBTs with slow passives at -40 C. The drawing uses 1.9 um.
+
+The buffer coils were then set by the tran bench at tt and
+slow_hot_fastpassives. 75, 85, 95, 105, 115 and 125 pH gave 6.17 and 6.99,
+6.56 and 7.22, 6.75 and 7.30, 6.83 and 7.31, 6.84 and 7.27, and 6.81 and
+7.20 dB at 76 and 81 GHz at tt, and 1.28, 1.40, 1.42, 1.39, 1.33 and 1.25
+dB at 81 GHz at slow_hot_fastpassives. The driven tank is broad, because
+100 ohm loads it, and 95 pH gives the most at the worst corner. At the
+bias point the neutralised output then peaks at 71 GHz (tt).
+
+Part of the landed gain rested on regeneration. At the bias point its
+output conductance at 76 GHz was 0.88 mS at tt, against 2.73 mS with the
+fix, so the output partly cancelled its own tank's loss, which is worth
+1.4 dB of small-signal gain into 100 ohm there. At 81 GHz and at the slow
+hot corners the landed output conductance was already the higher one. In
+drive the buffer limits, and the tran bench's gain at 76 GHz at tt moved
+from 7.12 to 6.75 dB, while 81 GHz and the slow hot corners gained.
+
+30. Neutralising routes on the buffer's signal nets
+---------------------------------------------------
+
+Each neutralising MIM sits between its side's two far pair units, mirrored
+about the centre line, with its bottom plate (Metal5) rising straight into
+the collector lane and its top plate (TopMetal1) dropping through the row to
+the base's near run, because the bottom plate holds most of a MIM's own
+capacitance and the bases have the tighter budget. The extraction of that
+drawing with the two MIMs left out gave 5.73 and 5.95 fF on inp and inn and
+9.61 and 9.77 fF on outp and outn, so the rest of the redrawing (the foot
+MIM and the bypass halves in a strip above the vss band) moved the signal
+nets by at most 0.03 fF. The routes add 1.49 fF to each base (0.52 fF to
+the collector it neutralises, which acts in parallel with the MIM, 0.37 fF
+to the emitter bus and 0.54 fF to ground) and 0.75 fF to each collector.
+Three placements were extracted. A MIM below the row with the collector
+climbing down to it added 1.0 fF to the bases and 2.2 fF to the
+collectors. A TopMetal1 route over the emitter bus to a landing on the
+near run added about as much as the drawing kept. Moving the MIM up,
+narrowing its tab or climbing on Metal2 moved each figure by less than 0.1
+fF. With the routes the bases carry 7.22 and 7.44 fF and the collectors
+10.36 and 10.52 fF, against budgets of 5 and 10 fF a side for the
+buffer's own wiring. The single foot MIM puts its bottom plate on footn,
+which carries 20 fF to ground against 12.5 fF on footp, where the 1 pF
+between the feet holds both at RF.

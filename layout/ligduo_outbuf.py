@@ -8,7 +8,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import METAL, TOP_WIDTH, Canvas   # noqa: E402
+from kit import METAL, TOP_WIDTH, VIA, Canvas   # noqa: E402
 
 # --------------------------------------------------------------------------
 # Device sizes
@@ -25,8 +25,9 @@ SIZES = {
     "xrdcn":   ("rppd",    10.0,  5.0,   0),
     "xrdmy":   ("rhigh",   0.5,   24.5,  5),
     "xccs1":   ("cmim",    26.0,  13.0,  0),
-    "xcftp":   ("cmim",    36.0,  36.0,  0),
-    "xcftn":   ("cmim",    36.0,  36.0,  0),
+    "xcft":    ("cmim",    26.0,  26.0,  0),
+    "xcnp":    ("cmim",    1.9,   1.9,   0),
+    "xcnn":    ("cmim",    1.9,   1.9,   0),
 }
 
 # --------------------------------------------------------------------------
@@ -71,10 +72,19 @@ VCC_HALF     = 46.1
 DIVIDER_X    = 5.2
 DIVIDER_Y    = 0.2
 
-MIM_INNER    = 51.5
-MIM_STRAP    = (Y_TAIL - 7.0, Y_TAIL - 5.8)
-CCS_INNER    = 92.5
-BOTTOM_RUN   = (0.6, 1.2)
+# The top strip over the vss band holds the foot MIM on the centre line and a
+# bypass half either side, with every plate's TopMetal1 at least 1.64 um
+# above the band. Each foot runs along the top edge from a TopMetal1 riser
+# over its coil return.
+MIM_FLOOR    = TOP + 1.5
+BYPASS_INNER = 15.2
+FOOT_TOP     = MIM_FLOOR + SIZES["xcft"][2] - 0.4
+FOOT_RUN     = (FOOT_TOP - TOP_WIDTH, FOOT_TOP)
+FOOT_JOIN    = 14.3
+FOOT_PIN     = 4.0
+CAS_LANDING  = (45.48, 47.12)
+LEG_Y        = MIM_FLOOR + 18.3
+CAS_FLOOR    = 0.5
 
 
 class Buffer(Canvas):
@@ -82,6 +92,7 @@ class Buffer(Canvas):
     def __init__(self):
         Canvas.__init__(self, "ligduo_outbuf")
         self.columns = {}
+        self.risers = {}
 
     # ----------------------------------------------------------------------
     # Placement helpers
@@ -208,6 +219,11 @@ TRACK_FAR    = -4.4
 TRACK_LOW    = -6.4
 PIN_X        = 3.3
 
+# Neutralisation MIMs, one between each side's two far units, under the far
+# lane and clear of the emitter bus. The landing carries the base's TopVia1.
+NEUT_LANDING = (1.0, 1.62)
+NEUT_FLOOR   = 2.5
+
 
 def draw_pair(buffer):
     count = len(PAIR_ROW)
@@ -288,6 +304,7 @@ def draw_pair(buffer):
     bus = (-EB_EXIT[1], y + EB_BUS[0], EB_EXIT[1], y + EB_BUS[1])
 
     draw_bases(buffer, xs, bases)
+    draw_neutralisation(buffer, xs)
     return bus
 
 
@@ -345,6 +362,36 @@ def draw_bases(buffer, xs, bases):
         for height in heights:
             land(x, height, 3, 5)
         buffer.label(net, 6, x - width, 0.0, x + width, TOP_WIDTH)
+
+
+def draw_neutralisation(buffer, xs):
+    # Each MIM sits between its side's two far units, outn on the left and
+    # outp on the right, and the near run below the row on that side carries
+    # the other base, so each crossed route is a short climb through the row.
+    # The top plates take the bases, because the bottom plate's Metal5 holds
+    # most of a MIM's own capacitance and the bases have the tighter budget.
+    y = Y_PAIR
+    half = BASE_WIDTH / 2
+    for side, name in ((-1, "xcnp"), (1, "xcnn")):
+        cell = buffer.capacitor_cell(name)
+        size = SIZES[name][1]
+        middle = [xs[j] for j in ((1, 2) if side < 0 else (5, 6))]
+        x = sum(middle) / 2
+        trans = buffer.place(cell, x - size / 2, y + NEUT_FLOOR)
+        bottom = buffer.outline(cell, trans, METAL[5])
+        plate = buffer.outline(cell, trans, METAL[6])
+
+        # bottom plate straight up into the far lane under the junction
+        buffer.rect(METAL[5], x - 0.45, bottom[3], x + 0.45, y + FAR[0] + 0.1)
+
+        # top plate widened into a TopMetal1 tab down past the bottom plate,
+        # one TopVia1 onto the landing, and Metal3 down to the near run
+        landing = (y + NEUT_LANDING[0], y + NEUT_LANDING[1])
+        centre = sum(landing) / 2
+        buffer.stack(x - 0.31, landing[0], x + 0.31, landing[1], 3, 5)
+        buffer.rect(VIA[5], x - 0.21, centre - 0.21, x + 0.21, centre + 0.21)
+        buffer.rect(METAL[6], x - TOP_WIDTH / 2, centre - 0.63, x + TOP_WIDTH / 2, plate[3])
+        buffer.rect(METAL[3], x - half, y + TRACK_NEAR - half, x + half, landing[0])
 
 
 # --------------------------------------------------------------------------
@@ -450,9 +497,9 @@ def draw_channels(buffer, cascode_track):
         buffer.rect(METAL[3], x1, min(y1, DMY_CROSS[0]), x2, max(y2, DMY_CROSS[1]))
         buffer.stack(x1, DMY_CROSS[0], x2, DMY_CROSS[1], 3, 5)
 
-        # cascode channel from the bottom run to the cascode track
+        # cascode channel from the divider end to the cascode track
         x1, x2 = sorted((side * CAS_COLUMN[0], side * CAS_COLUMN[1]))
-        buffer.rect(METAL[2], x1, BOTTOM_RUN[0], x2, cascode_track[1])
+        buffer.rect(METAL[2], x1, CAS_FLOOR, x2, cascode_track[1])
     buffer.rect(METAL[5], -DMY_COLUMN[1], DMY_CROSS[0], DMY_COLUMN[1], DMY_CROSS[1])
 
 
@@ -462,7 +509,7 @@ def draw_supplies(buffer):
     buffer.label("vss", 6, -2.0, VSS_BAND[0], 2.0, VSS_BAND[1])
     buffer.label("vcc", 6, -2.0, VCC_BAND[0], 2.0, VCC_BAND[1])
 
-    # coil returns on their sides beside the foot MIMs, across the vcc band
+    # coil returns on their sides in the channels, across the vcc band
     cell = buffer.resistor_cell("xrdcp")
     for side, code, net in ((-1, pya.Trans.R90, "footn"), (1, pya.Trans.M45, "footp")):
         trans = buffer.place(cell, side * 45.59, TOP - 10.2, turn=code)
@@ -481,8 +528,8 @@ def draw_supplies(buffer):
         buffer.rect(METAL[5], reach[0], VCC_BAND[0], reach[1], VCC_BAND[1])
         buffer.via_array(5, reach[0], VCC_BAND[0], reach[1], VCC_BAND[1])
 
-        # Foot end over its own body, because the MIM's bottom plate leaves
-        # no room beyond it, then 11 TopVia1 onto the MIM's top plate.
+        # foot end over its own body, 11 TopVia1 and a TopMetal1 riser up to
+        # the foot run
         if side < 0:
             pad = (outer[0], outer[2] + 0.9)
             stack = (pad[0] + 0.12, pad[1])
@@ -493,28 +540,30 @@ def draw_supplies(buffer):
         buffer.stack(stack[0], outer[1], stack[1], outer[3], 1, 5)
         middle = (stack[0] + stack[1]) / 2
         buffer.via_array(5, middle - 0.63, outer[1], middle + 0.63, outer[3])
-        plate = sorted((middle - side * 0.63, side * (MIM_INNER + 1.5)))
-        buffer.rect(METAL[6], plate[0], outer[1], plate[1], outer[3])
+        riser = (middle - TOP_WIDTH / 2, middle + TOP_WIDTH / 2)
+        buffer.rect(METAL[6], riser[0], outer[1], riser[1], FOOT_TOP)
+        buffer.risers[side] = riser
 
 
-def draw_mims(buffer):
-    # coil-foot MIMs at the top corners, ports on their top plates
-    cell = buffer.capacitor_cell("xcftp")
-    size = cell.bbox().width() / 1000 - 1.2
+def draw_feet(buffer):
+    # one MIM from foot to foot on the centre line, top plate on footp
+    cell = buffer.capacitor_cell("xcft")
+    trans = buffer.place(cell, -SIZES["xcft"][1] / 2, MIM_FLOOR)
+    bottom = buffer.outline(cell, trans, METAL[5])
+    plate = buffer.outline(cell, trans, METAL[6])
+
+    # The two feet run in alike along the top edge. footp ends over the top
+    # plate, and footn stops short of it, where 4 TopVia1 drop it onto a
+    # Metal5 tab of the bottom plate.
     for side, net in ((-1, "footn"), (1, "footp")):
-        x = -MIM_INNER - size - 0.6 if side < 0 else MIM_INNER + 0.6
-        trans = buffer.place(cell, x, TOP - size - 0.6)
-        plate = buffer.outline(cell, trans, METAL[6])
-        buffer.rect(METAL[6], plate[0], plate[3], plate[2], TOP)
-        inner = plate[2] if side < 0 else plate[0]
-        label = sorted((inner, inner + side * 4.0))
-        buffer.label(net, 6, label[0], TOP - TOP_WIDTH, label[1], TOP)
-
-        # bottom plate to the vss column
-        column = sorted((side * VSS_COLUMN[0], side * VSS_COLUMN[1]))
-        buffer.stack(column[0], MIM_STRAP[0], column[1], MIM_STRAP[1], 4, 5)
-        reach = sorted((column[0] if side < 0 else column[1], side * (MIM_INNER + 1.0)))
-        buffer.rect(METAL[5], reach[0], MIM_STRAP[0], reach[1], MIM_STRAP[1])
+        riser = buffer.risers[side]
+        outer = riser[0] if side < 0 else riser[1]
+        end = plate[2] - 0.6 if side > 0 else -FOOT_JOIN
+        buffer.rect(METAL[6], end, FOOT_RUN[0], outer, FOOT_RUN[1])
+        pin = sorted((side * FOOT_JOIN, side * (FOOT_JOIN + FOOT_PIN)))
+        buffer.label(net, 6, pin[0], FOOT_RUN[0], pin[1], FOOT_RUN[1])
+    buffer.rect(METAL[5], -FOOT_JOIN - FOOT_PIN, FOOT_RUN[0], bottom[0], FOOT_RUN[1])
+    buffer.via_array(5, -FOOT_JOIN - FOOT_PIN, FOOT_RUN[0], -FOOT_JOIN, FOOT_RUN[1])
 
 
 def draw_dummy_feed(buffer):
@@ -540,48 +589,54 @@ def draw_dummy_feed(buffer):
 
 
 def draw_bypass(buffer):
-    # cascode bypass in two halves, one beyond each foot MIM, and the
-    # divider's lower leg under the right half
+    # cascode bypass in two halves beside the foot MIM, and the divider's
+    # lower leg above the right half
     cell = buffer.capacitor_cell("xccs1")
-    box = cell.bbox()
-    width, height = box.width() / 1000 - 1.2, box.height() / 1000 - 1.2
+    width = SIZES["xccs1"][1]
     plates = {}
     for side in (-1, 1):
-        x = CCS_INNER + 0.6 if side > 0 else -CCS_INNER - width - 0.6
-        trans = buffer.place(cell, x, TOP - height - 0.6)
+        x = BYPASS_INNER if side > 0 else -BYPASS_INNER - width
+        trans = buffer.place(cell, x, MIM_FLOOR)
         bottom = buffer.outline(cell, trans, METAL[5])
         plate = buffer.outline(cell, trans, METAL[6])
         plates[side] = bottom
 
-        # cascode along the bottom edge, up the gap and onto the top plate
-        riser = sorted((side * (MIM_INNER + 38.0), side * (MIM_INNER + 39.2)))
-        column = side * CAS_COLUMN[0]
-        buffer.rect(METAL[2], min(column, riser[0]), BOTTOM_RUN[0], max(column, riser[1]), BOTTOM_RUN[1])
-        landing = (bottom[1] + 1.0, bottom[1] + 1.0 + TOP_WIDTH)
-        buffer.rect(METAL[2], riser[0], BOTTOM_RUN[0], riser[1], landing[1])
-        buffer.stack(riser[0], landing[0], riser[1], landing[1], 2, 5)
-        buffer.via_array(5, riser[0] - 0.06, landing[0], riser[1] + 0.06, landing[1])
-        edge = plate[0] + 1.0 if side > 0 else plate[2] - 1.0
-        buffer.rect(METAL[6], min(riser[0] - 0.06, edge), landing[0], max(riser[1] + 0.06, edge), landing[1])
+        # bottom plate down under the vss band, clear of the corner's vias
+        inner = bottom[0] if side > 0 else bottom[2]
+        reach = sorted((inner, side * BAND_HALF))
+        buffer.rect(METAL[5], reach[0], VSS_BAND[0], reach[1], bottom[1])
+        reach = sorted((inner, side * (CORNER[0] - 0.4)))
+        buffer.via_array(5, reach[0], VSS_BAND[0], reach[1], VSS_BAND[1])
 
-        # bottom plate onto the foot MIM's
-        near = side * (MIM_INNER + 36.0)
-        far = bottom[0] + 1.0 if side > 0 else bottom[2] - 1.0
-        buffer.rect(METAL[5], min(near, far), TOP - 6.0, max(near, far), TOP - 2.0)
+        # cascode channel up past the coil return, two TopVia1 and a strap
+        # onto the top plate
+        column = sorted((side * CAS_COLUMN[0], side * CAS_COLUMN[1]))
+        landing = sorted((side * CAS_LANDING[0], side * CAS_LANDING[1]))
+        low = plate[1]
+        high = low + 2.48
+        buffer.rect(METAL[2], column[0], Y_CASCODE, column[1], high)
+        buffer.stack(landing[0], low, landing[1], high, 2, 5)
+        buffer.via_array(5, landing[0], low, landing[1], high)
+        edge = plate[2] - 0.8 if side > 0 else plate[0] + 0.8
+        strap = sorted((edge, side * CAS_LANDING[1]))
+        buffer.rect(METAL[6], landing[0], low, landing[1], high)
+        buffer.rect(METAL[6], strap[0], low, strap[1], low + TOP_WIDTH)
 
     leg = buffer.resistor_cell("xrcsb")
-    trans = buffer.place(leg, CCS_INNER - 0.39, 1.8, turn=pya.Trans.M45)
+    box = leg.bbox().transformed(pya.Trans(pya.Trans.M45, 0, 0))
+    trans = buffer.place(leg, plates[1][0] - box.left / 1000, LEG_Y, turn=pya.Trans.M45)
     low, high = sorted(buffer.pins(leg, trans, (8, 2)), key=lambda b: b[0])
 
-    # cascode end onto the riser, vss end up to the right half's bottom plate
-    riser = (MIM_INNER + 38.0, MIM_INNER + 39.2)
-    middle = (low[1] + low[3]) / 2
+    # vss end down to the right half's bottom plate, cascode end across to
+    # the channel, which rises to meet it
     buffer.rect(METAL[1], low[0] - 0.3, low[1], low[2], low[3])
-    buffer.stack(low[0] - 0.3, middle - 0.2, low[2], middle + 0.2, 1, 2)
-    buffer.rect(METAL[2], riser[0], middle - 0.2, low[2], middle + 0.2)
-    buffer.rect(METAL[1], high[0], high[1], high[2] + 0.5, high[3])
-    buffer.stack(high[0], high[1], high[2] + 0.5, high[3], 1, 5)
-    buffer.rect(METAL[5], high[0], high[1], high[2] + 0.5, plates[1][1] + 1.0)
+    buffer.stack(low[0] - 0.3, low[1], low[2], low[3], 1, 5)
+    buffer.rect(METAL[5], low[0] - 0.3, plates[1][3] - 0.3, low[2], low[3])
+    middle = (high[1] + high[3]) / 2
+    buffer.rect(METAL[1], high[0], high[1], high[2] + 0.3, high[3])
+    buffer.stack(high[0], middle - 0.2, high[2] + 0.3, middle + 0.2, 1, 2)
+    buffer.rect(METAL[2], high[0], middle - 0.2, CAS_COLUMN[1], middle + 0.2)
+    buffer.rect(METAL[2], CAS_COLUMN[0], Y_CASCODE, CAS_COLUMN[1], middle + 0.2)
 
 
 # --------------------------------------------------------------------------
@@ -596,7 +651,7 @@ def draw(path):
     draw_tail(buffer)
     draw_dividers(buffer)
     draw_supplies(buffer)
-    draw_mims(buffer)
+    draw_feet(buffer)
     draw_dummy_feed(buffer)
     draw_bypass(buffer)
     draw_channels(buffer, cascode_track)

@@ -8,7 +8,7 @@ import pathlib
 import sys
 
 BLOCKS  = ("ligduo_core", "ligduo_outbuf", "ligduo_bias", "ligduo_trimdac")
-COILS   = (45e-12, 45e-12, 115e-12, 115e-12)
+COILS   = (48e-12, 48e-12, 95e-12, 95e-12)
 TRACE_M = 5e-6               # coil trace width
 KEEP_M  = 15e-6              # clearance round each coil
 MU0     = 4e-7 * math.pi
