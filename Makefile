@@ -26,7 +26,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: typical test pytest signoff sim model layout layout-png offset-mc plots crossings model-sweep pin-sweep area clean
+.PHONY: typical test pytest signoff sim model layout layout-png offset-mc plots crossings model-sweep pin-sweep area kick-loads load-line clean
 
 typical: $(STAMP) layout model
 	signoff sim $(CONFIG) tran --corner tt --out build/typical
@@ -100,6 +100,22 @@ offset-mc: $(STAMP) layout model
 
 crossings: $(STAMP) layout
 	signoff run -j 2 runs/crossings.toml
+
+# The kicks into the loads on either side of the ones that CI runs, and the
+# driven peak Vce against a resistive load, at the five locked corners.
+LOCKED  := tt slow_cold fast_hot slow_hot slow_hot_fastpassives
+
+kick-loads: $(STAMP) layout model
+	for corner in $(LOCKED); do \
+	    signoff sim -j 4 $(CONFIG) kick --corner $$corner --at ckick=10f,50f --at lkick=60p,220p \
+	        --out build/kick-loads/$$corner || exit 1; \
+	done
+
+load-line: $(STAMP) layout model
+	for corner in $(LOCKED); do \
+	    signoff sim -j 4 $(CONFIG) tran --corner $$corner --at rdiff=100,200,300,500,1000 \
+	        --at vdd=3.465 --at temp=-40,105 --out build/load-line/$$corner || exit 1; \
+	done
 
 plots: $(STAMP) layout model
 	signoff sim $(CONFIG) tran trim_range --corner tt --samples 0 --out build/plots

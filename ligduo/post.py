@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from ligduo import netlist, spectrum, vertex
+from ligduo import netlist, spectrum, stability, vertex
 from ligduo.raw import RawFileError, read_raw
 
 PIN_DBM      = -5.0
@@ -21,6 +21,9 @@ DC_RUNS      = {"0": "stress_bias_dc_0.raw", "+1": "stress_bias_dc_plus1.raw",
                 "-1": "stress_bias_dc_minus1.raw", "+31": "stress_bias_dc_plus31.raw",
                 "-31": "stress_bias_dc_minus31.raw"}
 NEAR_RATING  = 0.8
+KICK_RUNS    = {"open": "kick_open.raw", "cap": "kick_cap.raw", "common": "kick_common.raw"}
+OPEN_RUNS    = {"open": "openload_open.raw", "cap": "openload_cap.raw"}
+OPEN_F0      = 40.5e9
 
 
 def _folder():
@@ -124,6 +127,57 @@ def quiet(folder):
 
 
 # --------------------------------------------------------------------------
+# Stability into any passive load
+# --------------------------------------------------------------------------
+
+def kick_ring(time, outp, outn, mode, seconds=QUIET_WINDOW):
+    """Peak to peak at the end of the differential output, or of the mean of both outputs."""
+    inside = _window(time, seconds)
+    trace = outp - outn if mode == "differential" else (outp + outn) / 2
+    return float(np.ptp(trace[inside]))
+
+
+def kick(folder):
+    figures = {}
+    for name, path in KICK_RUNS.items():
+        waves = read_raw(folder / path)
+        mode = "common" if name == "common" else "differential"
+        figures[f"ring_{name}_mvpp"] = 1e3 * kick_ring(_real(waves, "time"), _real(waves, "v(outp)"),
+                                                       _real(waves, "v(outn)"), mode)
+    figures["ring_mvpp"] = max(figures.values())
+    return figures
+
+
+def spur_margin(time, outp, outn, f0=OPEN_F0, periods=PERIODS):
+    """2f0 of the differential output over the largest tone off the harmonics, in either mode."""
+    differential = outp - outn
+    wanted = abs(spectrum.harmonics(time, differential, f0, periods, count=2)[1])
+    spurs = [spectrum.off_harmonic(time, trace, f0, periods) for trace in (differential, (outp + outn) / 2)]
+    largest, where = max(spurs)
+    return 20 * np.log10(wanted / largest), where
+
+
+def openload(folder):
+    devices = _devices(folder)
+    figures = {}
+    for name, path in OPEN_RUNS.items():
+        waves = read_raw(folder / path)
+        margin, where = spur_margin(_real(waves, "time"), _real(waves, "v(outp)"), _real(waves, "v(outn)"))
+        vce, device = netlist.vce_peak(devices, waves)
+        print(f"{name} output: 2f0 {margin:.1f} dB above the largest other tone ({where / 1e9:.1f} GHz), "
+              f"peak Vce {vce:.3f} V at {device}")
+        figures[f"spur_margin_{name}_db"] = margin
+        figures[f"vce_{name}_v"] = vce
+    figures["spur_margin_db"] = min(figures["spur_margin_open_db"], figures["spur_margin_cap_db"])
+    return figures
+
+
+def small_signal(folder):
+    frequency, z4 = stability.impedances(folder)
+    return stability.figures(frequency, z4)
+
+
+# --------------------------------------------------------------------------
 # Device limits at trim codes and with IREF absent
 # --------------------------------------------------------------------------
 
@@ -163,7 +217,8 @@ def stress(folder):
     return {"vce_peak_v": worst_vce[0], "lv_peak_v": worst_lv[0], "res_density": top.ratio}
 
 
-BENCHES = {"tran": tran, "trim_range": trim_range, "quiet": quiet, "stress": stress}
+BENCHES = {"tran": tran, "trim_range": trim_range, "quiet": quiet, "stress": stress,
+           "stability": small_signal, "kick": kick, "openload": openload}
 
 
 def main(argv):

@@ -12,7 +12,8 @@ LOAD_OHM          = 100.0
 OTHER_TONES       = (1, 3, 4, 5, 6)
 
 
-def harmonics(time, signal, f0, periods, t_end=None, count=6) -> numpy.ndarray:
+def _resampled(time, signal, f0, periods, t_end, count):
+    """Samples of the last whole periods on a uniform grid of count harmonics."""
     time = numpy.asarray(time, dtype=float)
     signal = numpy.asarray(signal, dtype=float)
 
@@ -52,16 +53,38 @@ def harmonics(time, signal, f0, periods, t_end=None, count=6) -> numpy.ndarray:
     points = periods * count * POINTS_PER_PERIOD
     grid = t_start + (t_end - t_start) * numpy.arange(points) / points
     grid = numpy.clip(grid, time[0], time[-1])
-    samples = spline(grid)
+    return grid, spline(grid)
+
+
+def harmonics(time, signal, f0, periods, t_end=None, count=6) -> numpy.ndarray:
+    grid, samples = _resampled(time, signal, f0, periods, t_end, count)
 
     # DFT at each harmonic
     # Phase is referred to t = 0, so that a tone cos(2 pi k f0 t + phi)
     # returns its peak amplitude times exp(j phi).
-    tones = numpy.empty(count, dtype=complex)
-    for index in range(count):
+    tones = numpy.empty(int(count), dtype=complex)
+    for index in range(int(count)):
         k = index + 1
-        tones[index] = 2.0 / points * numpy.sum(samples * numpy.exp(-2j * math.pi * k * f0 * grid))
+        tones[index] = 2.0 / len(grid) * numpy.sum(samples * numpy.exp(-2j * math.pi * k * f0 * grid))
     return tones
+
+
+def off_harmonic(time, signal, f0, periods, t_end=None, count=6) -> tuple[float, float]:
+    """Largest tone up to count f0 on a bin that is no harmonic of f0, and its frequency.
+
+    The window holds whole periods of f0, so the bins lie f0 / periods apart
+    and every harmonic falls on a bin of its own. Any other bin holds a tone
+    that is not locked to the input, such as an oscillation.
+    """
+    grid, samples = _resampled(time, signal, f0, periods, t_end, count)
+    periods = int(periods)
+    amplitude = 2.0 / len(grid) * numpy.abs(numpy.fft.rfft(samples))
+    bins = numpy.arange(1, periods * int(count) + 1)
+    others = bins[bins % periods != 0]
+    if len(others) == 0:
+        raise ValueError("a window of one period has no bins between the harmonics")
+    index = others[int(numpy.argmax(amplitude[others]))]
+    return float(amplitude[index]), float(index * f0 / periods)
 
 
 def dbm(vpeak_diff, load_ohm=LOAD_OHM):
