@@ -102,8 +102,12 @@ crossings: $(STAMP) layout
 	signoff run -j 2 runs/crossings.toml
 
 # The kicks into the loads on either side of the ones that CI runs, and the
-# driven peak Vce against a resistive load, at the five locked corners.
+# driven peak Vce against a resistive load, at the five locked corners. The
+# vce_peak row misses at the larger loads by design, so the load line goes
+# on past a corner's exit status, and ligduo.loadline fails on any point
+# that a run left out.
 LOCKED  := tt slow_cold fast_hot slow_hot slow_hot_fastpassives
+LOADS   := 100,120,140,160,200,300,1000
 
 kick-loads: $(STAMP) layout model
 	for corner in $(LOCKED); do \
@@ -113,9 +117,10 @@ kick-loads: $(STAMP) layout model
 
 load-line: $(STAMP) layout model
 	for corner in $(LOCKED); do \
-	    signoff sim -j 4 $(CONFIG) tran --corner $$corner --at rdiff=100,200,300,500,1000 \
-	        --at vdd=3.465 --at temp=-40,105 --out build/load-line/$$corner || exit 1; \
-	done
+	    signoff sim -j 4 $(CONFIG) tran --corner $$corner --at rdiff=$(LOADS) \
+	        --at vdd=3.465 --at temp=-40,105 --out build/load-line/$$corner; \
+	done; \
+	$(PYTHON) -m ligduo.loadline $(LOCKED:%=build/load-line/%/spec/values.csv)
 
 plots: $(STAMP) layout model
 	signoff sim $(CONFIG) tran trim_range --corner tt --samples 0 --out build/plots

@@ -22,9 +22,9 @@ production with DC readings only.
 
     INP,INN ──► term ──► followers ──► level shifts ──┬──► quad (LO port) ───┐
     100 ohm     to VCC   8 units a     R1, quad tap,  └──► lower pair (RF) ──┴──► core tank ──► output buffer ──► OUTP,OUTN
-                         phase         R2, lower tap       ▲                      45 pH, Q 15    10 mA pair,      100 ohm
-                                                           │ DAC sinks at the quad tap           115 pH, Q 15
-    TRIM_SIGN, TRIM4..TRIM0, IPTAT ──► trim DAC ───────────┘
+                         phase         R2, lower tap       ▲                      48 pH, Q 15    10 mA pair,      100 ohm
+                                                           │ DAC sinks at the quad tap           neutralised,
+    TRIM_SIGN, TRIM4..TRIM0, IPTAT ──► trim DAC ───────────┘                                     95 pH, Q 15
     IREF ──► bias line ──► string sinks, core tail, buffer tail
 
 Each figure below names its source and the run that made it. The sources

@@ -541,3 +541,17 @@ fF. With the routes the bases carry 7.22 and 7.44 fF and the collectors
 buffer's own wiring. The single foot MIM puts its bottom plate on footn,
 which carries 20 fF to ground against 12.5 fF on footp, where the 1 pF
 between the feet holds both at RF.
+
+31. Lost operating point of the tran deck at slow_cold
+------------------------------------------------------
+
+With the neutralised buffer and the new coils, the tran deck's first
+operating point at slow_cold (3.135 V, -40 C) failed dynamic gmin, true
+gmin and source stepping under KLU and fell back to a transient operating
+point, which signoff reports as a node that may float. The same deck on
+the landed circuit converged, and on Sparse 1.3 the new circuit converges
+by dynamic gmin stepping at once. Solving the operating point on Sparse
+first and then switching to KLU did not help, because the transient
+solves its own point again. The tran deck now runs on Sparse, as the
+quiet, kick and openload decks do, and gives the same gain to 0.001 dB
+(make sim, tran at slow_cold).

@@ -27,9 +27,8 @@ rsrcn   srcn   inn    50
 * 0.6 ns to settle, then 16 periods of 38 GHz; 40.5 GHz fits in the same span
 .control
 set filetype = binary
-* KLU factors the extracted macro's matrix 2.4 times faster than Sparse 1.3,
-* and its operating points held at every corner of the CI run
-option klu
+* Sparse 1.3, as by default: under KLU the first operating point at
+* slow_cold failed every stepping method and fell back to a transient one
 tran 0.25p 1.0211n 0.55n 0.25p
 write tran_38.raw
 alterparam fin = 40.5e9
