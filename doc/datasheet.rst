@@ -436,59 +436,60 @@ The fitted parameters are the following (model-sweep).
 Name       Value           Meaning and source
 =========  ==============  ==============================================================
 rin        53.8 ohm        input resistance a side, from the pin amplitudes
-drive      0.462           taps' RF drive over DC, from the 2f0 currents
-ifs        10.76 mA        full scale, from the 2f0 currents; the DC fit gives 7.48 mA
+drive      0.463           taps' RF drive over DC, from the 2f0 currents
+ifs        10.78 mA        full scale, from the 2f0 currents; the DC fit gives 7.48 mA
 vs         97.1 mV         tanh scale at the pins, DC fit
 v0         +0.004 mV       vertex at code 0, DC fit (no mismatch at tt)
 dv         0.474 mV        vertex shift per code, from codes -31, 0 and +31
 i0         -0.256 mA       differential current at the vertex, DC fit
-rdc        3.92 ohm        DC transresistance at the collectors
-rpeak      494 ohm         core tank resistance at resonance, pair switched
-fc         93.8 GHz        core tank resonance, pair switched
+rdc        3.93 ohm        DC transresistance at the collectors
+rpeak      510 ohm         core tank resistance at resonance, pair switched
+fc         83.4 GHz        core tank resonance, pair switched
 q          15.0            core tank Q, pair switched, at the coils' own Q
-gin        5.07 mS         buffer input conductance at balance
-cin        42.4 fF         buffer input capacitance at balance
-vsw        178 mV          tank swing that switches the buffer input away
-vlim       177 mV          input limit of the buffer pair
-gain       8.66            buffer voltage gain at the output resonance
+gin        4.24 mS         buffer input conductance at balance
+cin        20.0 fF         buffer input capacitance at balance
+vsw        157 mV          tank swing that switches the buffer input away
+vlim       175 mV          input limit of the buffer pair
+gain       8.39            buffer voltage gain at the output resonance
 gain_dc    2.17            buffer voltage gain at DC
-fc_out     80.1 GHz        output resonance
-q_out      3.09            output quality factor
-vlim_out   6.15 V          output limit
+fc_out     83.7 GHz        output resonance
+q_out      3.06            output quality factor
+vlim_out   6.09 V          output limit
 vout_drop  0.618 V         output common mode below VCC, no drive
 idd        27.1 mA         supply current under drive
 =========  ==============  ==============================================================
 
-At rest the core tank resonates near 70 GHz with the buffer input's 42 fF
-and 5.1 mS across it. As the swing switches the pair, both fall away and
-the tank tunes up toward 94 GHz, which the block runs show as a collector
-impedance at 81 GHz that rises from 56 to 111 ohm between -15 and 0 dBm.
-The core tank fit misses the swings by 0.09 dB at worst, the buffer fit its
-outputs by 0.15 dB, and the core fit the 2f0 currents by 0.66 dB (at -5
-dBm, where the buffer limits). The output limit lies at its bound of ten
-times the largest output, so the pair's input limit alone holds the output.
+At rest the core tank resonates near 74 GHz with the buffer input's 20 fF
+and 4.2 mS across it, where the neutralisation has removed the pair's
+Miller capacitance. As the swing switches the pair, both fall away and the
+tank tunes up toward 83 GHz, which the block runs show as a collector swing
+at 81 GHz that grows from 57 to 616 mV between -15 and 0 dBm. The core
+tank fit misses the swings by 0.15 dB at worst, the buffer fit its outputs
+by 0.17 dB, and the core fit the 2f0 currents by 0.64 dB (at -5 dBm, where
+the buffer limits). The output limit lies at its bound of ten times the
+largest output, so the pair's input limit alone holds the output.
 
 8.3 Accuracy
 ~~~~~~~~~~~~
 
 The model bench runs the whole circuit and the model at -5 dBm with the
-same source and load. The model reads 7.05 dB at 76 GHz against 7.13 dB on
-the transistors (-0.08 dB) and 7.04 dB at 81 GHz against 7.12 dB (-0.08
+same source and load. The model reads 7.27 dB at 76 GHz against 7.17 dB on
+the transistors (+0.10 dB) and 7.26 dB at 81 GHz against 7.30 dB (-0.05
 dB), within the specification's 1 dB (model-sweep; CI gives its own fit
 and figures in section 4).
 
 Against drive, the model holds the transistors within 1 dB from -15 to 0
-dBm at both band edges, with its largest error -0.98 dB at 76 GHz and -12
+dBm at both band edges, with its largest error -0.86 dB at 76 GHz and -12
 dBm, between the fitted levels (pin-sweep, every block extracted). The
 following table gives the gain at the fitted levels.
 
 ============  =====================  =====================  =====================  =====================
 Drive         Transistors, 76 GHz    Model, 76 GHz          Transistors, 81 GHz    Model, 81 GHz
 ============  =====================  =====================  =====================  =====================
--15 dBm       5.85 dB                5.23 dB                3.62 dB                3.66 dB
--10 dBm       9.26 dB                8.39 dB                7.34 dB                6.96 dB
--5 dBm        7.13 dB                7.05 dB                7.12 dB                7.04 dB
-0 dBm         2.45 dB                2.34 dB                2.93 dB                2.44 dB
+-15 dBm       8.00 dB                7.40 dB                5.95 dB                6.02 dB
+-10 dBm       10.51 dB               9.94 dB                9.30 dB                9.00 dB
+-5 dBm        7.17 dB                7.27 dB                7.30 dB                7.26 dB
+0 dBm         2.49 dB                2.45 dB                2.78 dB                2.45 dB
 ============  =====================  =====================  =====================  =====================
 
 The one-pole model that this one replaced read 5.8 and 8.1 dB high at -15
@@ -500,19 +501,19 @@ gives the following (model-sweep, 693 points).
 ============================================  ==========================================
 Figure                                        Value
 ============================================  ==========================================
-Gain at code 0, 76 to 81 GHz                  7.04 to 7.13 dB
-Least gain at any code                        6.86 dB
-Suppression at code 0                         90.4 dBc or more
-Suppression at code +31 or -31                26.0 to 26.3 dBc
+Gain at code 0, 76 to 81 GHz                  7.26 to 7.33 dB
+Least gain at any code                        7.16 dB
+Suppression at code 0                         91.7 dBc or more
+Suppression at code +31 or -31                27.0 to 27.3 dBc
 Points under the -3 dB gain limit             none
-Points under the 30 dBc suppression limit     244, all at codes of 20 or more
+Points under the 30 dBc suppression limit     188, all at codes of 23 or more
 ============================================  ==========================================
 
 The suppression at each code measures the fundamental that a vertex
 displaced by that code leaks, with no mismatch to cancel it. The
-transistors give 54.4, 47.9 and 33.2 dBc at codes 1, 5 and 31 with 38 GHz
-in, where the model gives 55.9, 42.1 and 26.0 dBc (pin-sweep), so at large
-codes the model leaks about 7 dB more than the transistors (section 8.4).
+transistors give 53.3, 51.9 and 36.4 dBc at codes 1, 5 and 31 with 38 GHz
+in, where the model gives 57.1, 43.1 and 27.0 dBc (pin-sweep), so at large
+codes the model leaks about 9 dB more than the transistors (section 8.4).
 The model's points under 30 dBc are of that kind, at codes that no seed
 needs (the worst seed of the offset runs needs about 17).
 
@@ -523,7 +524,7 @@ The model is fitted at four drive levels and one corner, and the following
 departures are known.
 
 - The tanh-squared core takes vs from the DC sweep and its RF drive from
-  the 2f0 currents, whose shape it follows within 0.66 dB, so its gain
+  the 2f0 currents, whose shape it follows within 0.64 dB, so its gain
   errors between the fitted levels follow that shape.
 - The code's offset enters the core after the taps' shelf, against a
   drive of 0.46 of the pins, where the transistors' taps carry 0.78 of it,
