@@ -55,6 +55,10 @@ pin-sweep    ``make pin-sweep``: the whole circuit and the model from -15 to 0 d
              (doc/pin_sweep.csv, doc/code_points.csv)
 offset-mc    ``make offset-mc`` at three processes, 50 seeds each (Offset before trim)
 crossings    ``make crossings``, six crossings of the ranges (Crossings of the ranges)
+kick-loads   ``make kick-loads``: the kick bench with 10 and 50 fF and 60 and 220 pH a side,
+             at the five locked corners
+load-line    ``make load-line``: the tran bench into 100 ohm to 1 kohm differential at
+             3.465 V, -40 and 105 C, at the five locked corners
 plots        ``make plots``: the curves of section 6
 area         ``make area``: the macro area of section 7
 ===========  ===================================================================================
@@ -96,7 +100,8 @@ Supply VCC                   3.135 to 3.465 V
 Temperature                  -40 to 105 C
 Input                        38 to 40.5 GHz, -5 dBm available into 100 ohm
                              differential, from a 100 ohm source
-Load                         100 ohm differential, DC-coupled
+Load                         100 ohm differential, DC-coupled; stable into
+                             any passive load (section 4.4)
 Bias                         IREF 100 uA, IPTAT 10 uA at 27 C (PTAT)
 Process corners              tt, slow_cold, fast_hot, slow_hot,
                              slow_hot_fastpassives (locked), six crossings
@@ -117,19 +122,19 @@ with the transistors.
 ===================================================  ===============  ==================  ==================  ==========================================
 Row                                                  Limit            Typical             Worst               Where worst
 ===================================================  ===============  ==================  ==================  ==========================================
-Conversion gain, Pin -5 dBm, fout 76 GHz             at least -3 dB   7.12 dB             1.47 dB             slow_hot_fastpassives
-Conversion gain, Pin -5 dBm, fout 81 GHz             at least -3 dB   7.12 dB             0.11 dB             slow_hot_fastpassives
-Fundamental suppression after trim, 76 GHz           at least 30 dBc  50.98 dBc (seed 7)  41.11 dBc           slow_hot, seed 9
-Fundamental suppression after trim, 81 GHz           at least 30 dBc  52.34 dBc (seed 9)  35.95 dBc           slow_hot, seed 9
+Conversion gain, Pin -5 dBm, fout 76 GHz             at least -3 dB   7.17 dB             2.65 dB             slow_hot_fastpassives
+Conversion gain, Pin -5 dBm, fout 81 GHz             at least -3 dB   7.30 dB             1.10 dB             slow_hot_fastpassives
+Fundamental suppression after trim, 76 GHz           at least 30 dBc  48.80 dBc (seed 7)  44.73 dBc           slow_hot, seed 9
+Fundamental suppression after trim, 81 GHz           at least 30 dBc  50.39 dBc (seed 3)  38.43 dBc           slow_hot, seed 9
 Residual offset after trim, 27 C, 3.3 V              at most 0.4 mV   0.22 mV (seed 6)    0.22 mV             tt, seed 6
 Trim range, smaller sign                             at least 6 mV    14.7 mV             11.9 mV             slow_cold
-Peak npn13G2 Vce with signal, 3.465 V                at most 1.5 V    1.360 V (-40 C)     1.421 V             fast_hot, 105 C, 3.465 V
+Peak npn13G2 Vce with signal, 3.465 V                at most 1.5 V    1.332 V (-40 C)     1.421 V             fast_hot, 105 C, 3.465 V
 DC power, 3.3 V                                      at most 150 mW   89.5 mW                                 tt only
-2f0 above every other tone, typical                  at least 0 dB    25.2 dB                                 tt only
-2f0 above every other tone, every corner             at least 0 dB    25.2 dB             25.2 dB             tt
-Output ringing with no drive                         at most 1 mV     0.03 mV             0.13 mV             slow_cold
-Model conversion gain error, fout 76 GHz             at most 1 dB     0.09 dB                                 tt only
-Model conversion gain error, fout 81 GHz             at most 1 dB     0.09 dB                                 tt only
+2f0 above every other tone, typical                  at least 0 dB    25.5 dB                                 tt only
+2f0 above every other tone, every corner             at least 0 dB    25.5 dB             25.3 dB             fast_hot
+Output ringing with no drive                         at most 1 mV     0.10 mV             0.13 mV             slow_cold
+Model conversion gain error, fout 76 GHz             at most 1 dB     0.10 dB                                 tt only
+Model conversion gain error, fout 81 GHz             at most 1 dB     0.05 dB                                 tt only
 ===================================================  ===============  ==================  ==================  ==========================================
 
 The typical suppression and residual are the worst of the ten tt seeds.
@@ -142,33 +147,132 @@ corners, 50 runs a band edge.
 The project adds the following rows, from the same CI run. The model rows
 are judged at tt, where the model is fitted. The trim runs at 27 C and 3.3
 V on every process, so the step rows are judged at the process of each of
-the five corners: 283 uV on the typical, 227 uV on the slow and 342 uV on
-the fast process, and 140 uV on the slow process with fast passives.
+the five corners: 284 uV on the typical, 227 uV on the slow and 343 uV on
+the fast process, and 141 uV on the slow process with fast passives. The
+stability rows hold the output passive into any load, and section 4.4
+gives their figures at every corner.
 
 ===================================================  ===============  ==================  ==================  ==========================================
 Row                                                  Limit            Typical             Worst               Where worst
 ===================================================  ===============  ==================  ==================  ==========================================
-Peak npn13G2 Vce at trim codes 0, 1 and 31           at most 1.5 V    1.371 V (-40 C)     1.421 V             fast_hot, 105 C, 3.465 V
+Peak npn13G2 Vce at trim codes 0, 1 and 31           at most 1.5 V    1.340 V (-40 C)     1.421 V             fast_hot, 105 C, 3.465 V
 Peak sg13_lv voltage, also IREF absent               at most 1.32 V   1.212 V (-40 C)     1.212 V             tt, -40 C, 3.465 V
 Kit resistor current against its rating              at most 1        0.59 (105 C)        0.65                fast_hot, 105 C, 3.465 V
-Output step per LSB, 27 C, 3.3 V                     at least 100 uV  283 uV              140 uV              slow_hot_fastpassives
-Output step per LSB, coil-loaded driver              at least 100 uV  283 uV              140 uV              slow_hot_fastpassives
-Resonance of the model's tuned load (source model)   76 to 81 GHz     78.0 GHz                                tt only
-Least model gain, 11 inputs (source model)           at least -3 dB   7.03 dB                                 tt only
+Output step per LSB, 27 C, 3.3 V                     at least 100 uV  284 uV              141 uV              slow_hot_fastpassives
+Output step per LSB, coil-loaded driver              at least 100 uV  284 uV              141 uV              slow_hot_fastpassives
+Resonance of the model's tuned load (source model)   76 to 81 GHz     78.5 GHz                                tt only
+Least model gain, 11 inputs (source model)           at least -3 dB   7.26 dB                                 tt only
+Least Edwards-Sinsky mu, 1 to 300 GHz                at least 1       1.027               1.025               slow_hot
+Least common-mode output conductance a side          at least 0 mS    7.29 mS             6.58 mS             slow_hot
+Ringing after output kicks, three loads              at most 1 mV     0.032 mV            0.033 mV            slow_hot
+2f0 above tones off the harmonics, open or 30 fF     at least 40 dB   59.4 dB             51.1 dB             slow_cold, 30 fF a side
 ===================================================  ===============  ==================  ==================  ==========================================
 
 4.3 Goals
 ~~~~~~~~~
 
 The stretch goals are printed by the CI run and gate nothing. Gain of +3 dB
-is met at tt (7.12 and 7.12 dB) and missed at the slow, hot corners (1.47
-and 0.11 dB at slow_hot_fastpassives). Suppression of 40 dBc is met in all
-50 runs at 76 GHz (41.11 dBc at worst) and missed in 2 of the 50 runs at 81
-GHz (35.95 dBc, slow_hot, seed 9, and 37.23 dBc, slow_hot_fastpassives,
-seed 9). The offset sigma before trim is 4.57 mV over the ten CI seeds
-against a budget of 3 mV (section 5.2).
+is met at tt (7.17 and 7.30 dB) and missed at the slow, hot corners (2.65
+and 1.10 dB at slow_hot_fastpassives, 3.95 and 2.15 dB at slow_hot).
+Suppression of 40 dBc is met in all 50 runs at 76 GHz (44.73 dBc at worst)
+and missed in 2 of the 50 runs at 81 GHz (38.43 dBc, slow_hot, seed 9, and
+39.18 dBc, slow_hot_fastpassives, seed 9). The offset sigma before trim is
+4.58 mV over the ten CI seeds against a budget of 3 mV (section 5.2).
 
-4.4 Checks that do not apply
+4.4 Stability into any passive load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro is unconditionally stable in both modes at every locked corner
+and at the four crossings of HBTs against passives: any passive source at
+the input and any passive load at the output, open, capacitive, inductive
+or a line, leave it stable (CI and crossings runs, every block extracted).
+The buffer pair is neutralised by a MIM from each base to the opposite
+collector, and its coil feet are joined by one MIM, which leaves the output
+tank without Q in common mode.
+
+The stability bench drives 1 A of AC into each pin in turn at the bias
+point, with no load and code 0, and forms the differential two-port and
+the output's common mode from the four runs. The table gives, from the CI
+run, the least Edwards-Sinsky mu from 1 to 300 GHz (both ports 100 ohm
+differential), the least common-mode output conductance a side with each
+input pin closed by 50 ohm, and the reflections against 100 ohm with the
+other port closed by 100 ohm, over their own bands (38 to 40.5 GHz in, 76
+to 81 GHz out). The reflections are printed without a row.
+
+======================  ===================  ==================  ===================  ===================
+Corner                  Least mu             Common mode, least  Input, 38-40.5 GHz   Output, 76-81 GHz
+======================  ===================  ==================  ===================  ===================
+tt                      1.027 at 16 GHz      +7.29 mS            -6.9 dB              -6.1 dB
+slow_cold               1.025 at 15 GHz      +6.70 mS            -6.2 dB              -5.8 dB
+fast_hot                1.029 at 18 GHz      +7.77 mS            -7.8 dB              -4.9 dB
+slow_hot                1.025 at 15 GHz      +6.58 mS            -5.4 dB              -5.3 dB
+slow_hot_fastpassives   1.029 at 17 GHz      +7.97 mS            -6.5 dB              -6.9 dB
+======================  ===================  ==================  ===================  ===================
+
+The least mu lies near 15 to 18 GHz, where the output looks into the
+nearly lossless coil. The differential output conductance with the input
+closed by 100 ohm stays at +0.79 mS or more at every corner (fast_hot, 62
+GHz), and the least common-mode conductance falls at 1 GHz, or at 230 GHz
+at fast_hot.
+
+The kick bench shows the same in time. With no drive and the input closed
+by 50 ohm a side to VCC, a 1 mA, 3 ps current kick at 50 ps is put into
+the output differentially with the output open and with 30 fF a side to
+VCC, and in common mode with 110 pH a side to VCC through 10 pF, which
+keeps the operating point. The ringing is the peak to peak of the
+differential output, or of the mean of both outputs, over the last 0.5 ns
+of 2 ns. ``make kick-loads`` runs the same deck outside CI with 10 and 50
+fF and 60 and 220 pH a side.
+
+======================  ===========  ===========  ===========  ====================  ====================
+Corner                  Open         30 fF        110 pH       10 and 50 fF          60 and 220 pH
+======================  ===========  ===========  ===========  ====================  ====================
+tt                      0.015 mV     0.016 mV     0.032 mV     0.016, 0.017 mV       0.032, 0.032 mV
+slow_cold               0.030 mV     0.031 mV     0.032 mV     0.030, 0.032 mV       0.032, 0.032 mV
+fast_hot                0.010 mV     0.010 mV     0.031 mV     0.010, 0.011 mV       0.031, 0.031 mV
+slow_hot                0.032 mV     0.033 mV     0.032 mV     0.032, 0.034 mV       0.032, 0.032 mV
+slow_hot_fastpassives   0.007 mV     0.007 mV     0.031 mV     0.007, 0.008 mV       0.031, 0.031 mV
+======================  ===========  ===========  ===========  ====================  ====================
+
+The first three columns are the CI run, and the last two kick-loads. What
+remains after 1.5 ns is a slow drift of the bias. With a straight line
+taken out of the last 0.5 ns, the open and 110 pH runs at tt keep 0.004
+and 0.002 mV peak to peak, against 28 and 0.8 mV in the first 0.3 ns.
+
+Driven at -5 dBm and 40.5 GHz into an open output or 30 fF a side, the
+output holds no tone off the harmonics of f0 within 51 dB of 2f0 (CI,
+open_load_tones at tt, slow_cold and fast_hot). The pair then swings past
+its rating, because each side of the open tank is several hundred ohm.
+
+======================  ========================  ========================  ========================  ========================
+Corner                  2f0 over others, open     2f0 over others, 30 fF    Peak Vce, open            Peak Vce, 30 fF
+======================  ========================  ========================  ========================  ========================
+tt                      60.0 dB                   59.4 dB                   2.08 V                    1.46 V
+slow_cold               56.0 dB                   51.1 dB                   2.17 V                    1.55 V
+fast_hot                64.8 dB                   66.5 dB                   1.91 V                    1.42 V
+======================  ========================  ========================  ========================  ========================
+
+The peak Vce holds 1.5 V at 3.465 V and both temperature ends, at every
+locked corner, for a resistive load of at most 160 ohm differential. The
+table gives the peak over -40 and 105 C against the load (``make
+load-line``, the tran bench at 38 and 40.5 GHz, Pin -5 dBm).
+
+======================  ========  ========  ========  ========  ========  ========  ========
+Corner                  100 ohm   120 ohm   140 ohm   160 ohm   200 ohm   300 ohm   1 kohm
+======================  ========  ========  ========  ========  ========  ========  ========
+tt                      1.332 V   1.376 V   1.419 V   1.460 V   1.542 V   1.754 V   2.196 V
+slow_cold, slow_hot     1.361 V   1.404 V   1.448 V   1.491 V   1.574 V   1.768 V   2.128 V
+fast_hot                1.421 V   1.421 V   1.421 V   1.427 V   1.506 V   1.720 V   2.244 V
+slow_hot_fastpassives   1.379 V   1.376 V   1.377 V   1.417 V   1.493 V   1.655 V   1.954 V
+======================  ========  ========  ========  ========  ========  ========  ========
+
+slow_cold and slow_hot share a process, so at 3.465 V and the same
+temperatures their runs are the same. An output that a probe or a mixer's
+LO port leaves lightly loaded must therefore be driven at a lower level,
+or the die must see a termination of at most 160 ohm differential
+whenever the input is driven.
+
+4.5 Checks that do not apply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The specification's checks on logic (a self-checking bench around the
@@ -188,8 +292,8 @@ follower bases. It reads the DC differential output at both and decides the
 sign at code 0. It then sets the five magnitude bits from the MSB down,
 keeping a bit while the difference of the two readings keeps its sign, and
 finally keeps the better of that code and the next. The code is held at
-every supply and temperature. One LSB moves the output difference by 283 uV
-at tt, 227 uV on the slow process, 342 uV on the fast process and 140 uV on
+every supply and temperature. One LSB moves the output difference by 284 uV
+at tt, 227 uV on the slow process, 343 uV on the fast process and 141 uV on
 the slow process with fast passives (CI, trim_reading), and the vertex by
 0.47 mV at tt (model-sweep, parameter dv).
 
@@ -204,15 +308,15 @@ code 0. The 50-seed runs at 27 C and 3.3 V give the following distribution
 Figure                                 tt               slow_cold        fast_hot
 =====================================  ===============  ===============  ===============
 Seeds that converged                   50 of 50         50 of 50         50 of 50
-Mean                                   0.59 mV          0.68 mV          0.52 mV
-Sigma                                  3.70 mV          4.10 mV          3.33 mV
-Largest (seed 9)                       7.97 mV          8.62 mV          7.34 mV
-Trim range, smaller sign               14.5 to 14.9 mV  15.6 to 16.1 mV  13.3 to 13.7 mV
+Mean                                   0.60 mV          0.69 mV          0.52 mV
+Sigma                                  3.70 mV          4.11 mV          3.34 mV
+Largest (seed 9)                       8.03 mV          8.69 mV          7.39 mV
+Trim range, smaller sign               14.5 to 15.0 mV  15.7 to 16.2 mV  13.3 to 13.8 mV
 =====================================  ===============  ===============  ===============
 
 The sigma misses the 3 mV budget of the Ligduo architecture, section 4.4,
 at each process, and section 5.3 gives the attempts. The trim range covers
-every seed, the worst with 85% to spare at each process.
+every seed, the worst with 80% to spare at each process.
 
 The ten tt seeds of the CI run give the offset, the code found and the
 residual after trim below (CI, extracted). The residual is the input shift
@@ -221,19 +325,19 @@ at which the two readings match at the final code.
 ======  ================  ==========  ===============  ====================  ====================
 Seed    Offset, code 0    Code        Residual         Suppression, 76 GHz   Suppression, 81 GHz
 ======  ================  ==========  ===============  ====================  ====================
-1       -1.48 mV          +3          0.055 mV         55.27 dBc             55.49 dBc
-2       +1.60 mV          -3          0.096 mV         56.24 dBc             57.93 dBc
-3       +5.80 mV          -12         0.067 mV         52.64 dBc             52.98 dBc
-4       +3.12 mV          -7          0.213 mV         55.47 dBc             54.33 dBc
-5       +2.17 mV          -4          0.174 mV         56.82 dBc             53.10 dBc
-6       -3.12 mV          +7          0.220 mV         53.94 dBc             55.91 dBc
-7       +3.68 mV          -8          0.184 mV         50.98 dBc             52.45 dBc
-8       -6.61 mV          +14         0.161 mV         52.49 dBc             57.91 dBc
-9       +7.97 mV          -17         0.201 mV         54.64 dBc             52.34 dBc
-10      -3.69 mV          +8          0.067 mV         54.80 dBc             52.98 dBc
+1       -1.46 mV          +3          0.058 mV         52.56 dBc             52.09 dBc
+2       +1.59 mV          -3          0.060 mV         51.00 dBc             52.01 dBc
+3       +5.87 mV          -12         0.048 mV         49.93 dBc             50.39 dBc
+4       +3.06 mV          -6          0.167 mV         51.87 dBc             52.37 dBc
+5       +2.14 mV          -4          0.125 mV         52.45 dBc             51.98 dBc
+6       -3.12 mV          +7          0.220 mV         51.93 dBc             53.83 dBc
+7       +3.70 mV          -8          0.140 mV         48.80 dBc             50.49 dBc
+8       -6.59 mV          +14         0.166 mV         51.48 dBc             54.42 dBc
+9       +8.03 mV          -17         0.008 mV         57.78 dBc             52.13 dBc
+10      -3.67 mV          +8          0.115 mV         54.52 dBc             52.02 dBc
 ======  ================  ==========  ===============  ====================  ====================
 
-The residual over these seeds has a mean of 0.14 mV and a largest value of
+The residual over these seeds has a mean of 0.11 mV and a largest value of
 0.22 mV, against the 0.4 mV limit. Each code is close to minus the offset
 over 0.47 mV, as the shift per code predicts.
 
@@ -311,12 +415,13 @@ blocks extracted. The CI run gave the following figures.
 =================  ===================================================  ============  ============  ====================================
 Block              Matching and wiring                                  Area          Wiring        Own row, tt / slow_cold / fast_hot
 =================  ===================================================  ============  ============  ====================================
-ligduo_core        common-centroid rows of followers, quad, lower pair  59063 um2     1347 fF       19.9 / 20.9 / 19.8
+ligduo_core        common-centroid rows of followers, quad, lower pair  59063 um2     1347 fF       20.2 / 20.9 / 20.2
                    and sinks, diode dummies at every row end
-ligduo_outbuf      pair P N N P N P P N with diode dummies, mirrored    8906 um2      255 fF        6.16 / 6.41 / 5.19
-                   collector risers on TopMetal2, coil-foot MIMs
-                   beside the ports
-ligduo_bias        reference, helper and pull-down together, vbn one    690 um2       19 fF         4.51 / 5.28 / 2.99
+ligduo_outbuf      pair P N N P N P P N with diode dummies, mirrored    6687 um2      265 fF        6.75 / 7.24 / 5.64
+                   collector risers on TopMetal2, a neutralising MIM
+                   between each side's far units, the foot MIM on
+                   the centre line above the vss band
+ligduo_bias        reference, helper and pull-down together, vbn one    690 um2       19 fF         4.29 / 5.12 / 2.77
                    2 um line with a pin at each end
 ligduo_trimdac     31 unit sinks in one row about bit 0, a dummy at     23562 um2     1331 fF       14.70 / 11.87 / 17.54
                    each end, steering beside its bits, cascodes at the
@@ -328,26 +433,33 @@ The rows are core_doubles (2f0 above every other tone, dB), outbuf_gain
 range, mV). Each block's row runs with that block alone extracted and the
 others as schematics with estimated loads, so its gain is not the macro's.
 The nets that carry the signal were held to the budgets below, read from
-the CI run's extractions with ``python3 -m ligduo.wiring``.
+the CI run's extractions with ``python3 -m ligduo.wiring``. The buffer's
+figures are split into its own wiring and the neutralising routes, whose
+share an extraction of the same drawing without the two MIMs gives.
 
-=================================  ==============  ==============  ==============
-Net                                Budget          p side          n side
-=================================  ==============  ==============  ==============
-Buffer collectors (outp, outn)     10 fF a side    9.59 fF         9.74 fF
-Buffer bases (inp, inn)            5 fF a side     5.73 fF         5.95 fF
-DAC wiring at the quad taps        10 fF a side    1.19 fF         1.20 fF
-Core collectors (colp, coln)                       14.69 fF        14.38 fF
-Core quad taps (qp, qn)                            39.39 fF        39.23 fF
-=================================  ==============  ==============  ==============
+=================================  ==============  ==================  ==================  ==========================
+Net                                Budget          p side              n side              Of it, neutralising route
+=================================  ==============  ==================  ==================  ==========================
+Buffer collectors (outp, outn)     10 fF a side    10.36 fF            10.52 fF            0.75 fF a side
+Buffer bases (inp, inn)            5 fF a side     7.22 fF             7.44 fF             1.49 fF a side
+DAC wiring at the quad taps        10 fF a side    1.19 fF             1.20 fF
+Core collectors (colp, coln)                       14.69 fF            14.38 fF
+Core quad taps (qp, qn)                            39.39 fF            39.23 fF
+=================================  ==============  ==================  ==================  ==========================
 
-The buffer's bases miss their budget after three recorded attempts (Design
-failures, section 24), and the figure stands in signoff/pending. In the
+The buffer's own wiring meets the collector budget (9.61 and 9.77 fF) and
+misses the base budget (5.73 and 5.95 fF) after three recorded attempts
+(Design failures, section 24). Three placements of the neutralising MIMs
+were extracted (section 30), and the routes' 0.52 fF from each base to the
+collector it neutralises acts in parallel with the MIM. Both figures stand
+in signoff/pending. In the
 macro the buffer sits on the core, its input pins over the core's collector
 risers at 3.3 um either side of the centre line, so the path from the
 core's collectors to the buffer's bases is the abutment itself, well under
 the 20 um that a C-only extraction may leave uncounted. Its outputs rise at
 11.6 um either side, outp on the right and outn on the left, each beside
-its own coil foot.
+its own coil foot, under the strip that holds the foot MIM and the two
+bypass halves.
 
 The macro area is the sum of the drawn blocks and an estimate for the
 coils by ``make area`` (ligduo/area.py) on the CI run's reports, each coil
@@ -357,11 +469,11 @@ a one-turn loop of 5 um trace with 15 um of clearance.
 Part                                       Area
 =========================================  ===================
 Core, drawn                                59063 um2
-Output buffer, drawn                       8906 um2
+Output buffer, drawn                       6687 um2
 Bias line, drawn                           690 um2
 Trim DAC, drawn                            23562 um2
-Four coils (2 x 45 pH, 2 x 115 pH)         25016 um2  (estimate)
-Macro                                      117237 um2
+Four coils (2 x 48 pH, 2 x 95 pH)          22648 um2  (estimate)
+Macro                                      112650 um2
 =========================================  ===================
 
 The drawn blocks follow, each with its scale bar.

@@ -11,13 +11,11 @@ bench over 50 mismatch seeds with the process of CORNER (tt unless given),
 moved to 27 C and 3.3 V where the production trim runs, and summarises the
 vertices with ``python3 -m ligduo.offset``. The figures below come from
 ``make offset-mc CORNER=tt``, ``CORNER=slow_cold`` and ``CORNER=fast_hot``
-on the circuits of this commit, with all four drawn blocks (core, output
-buffer, bias line and trim DAC) extracted from their layouts. No simulation
-option adds conductance: the rshunt and gmin options of the earlier runs
-are gone. These runs were made before every operating point started with
-gmin stepping (.options noopiter, Design failures, section 27), which skips
-the direct Newton start and gave the same point to 1 nV on the trim deck;
-they were not run again.
+on the circuits of this commit (the neutralised output buffer), with all
+four drawn blocks (core, output buffer, bias line and trim DAC) extracted
+from their layouts. No simulation option adds conductance: the rshunt and
+gmin options of the earlier runs are gone. They were run as ``signoff sim
+-j 7`` with the target's other arguments, seven workers in place of two.
 
 1. Result
 ---------
@@ -31,16 +29,16 @@ Figure                                 tt               slow_cold        fast_ho
 =====================================  ===============  ===============  ===============
 MOS, HBT, resistors and capacitors     tt               ss, wcs          ff, bcs
 Seeds that converged                   50 of 50         50 of 50         50 of 50
-Mean offset                            0.59 mV          0.68 mV          0.52 mV
-Offset sigma                           3.70 mV          4.10 mV          3.33 mV
-Worst seed (seed 9)                    7.97 mV          8.62 mV          7.34 mV
-Worst seed's own range                 14.76 mV         15.91 mV         13.57 mV
-Trim range, smaller sign               14.5 to 14.9 mV  15.6 to 16.1 mV  13.3 to 13.7 mV
+Mean offset                            0.60 mV          0.69 mV          0.52 mV
+Offset sigma                           3.70 mV          4.11 mV          3.34 mV
+Worst seed (seed 9)                    8.03 mV          8.69 mV          7.39 mV
+Worst seed's own range                 14.52 mV         15.66 mV         13.33 mV
+Trim range, smaller sign               14.5 to 15.0 mV  15.7 to 16.2 mV  13.3 to 13.8 mV
 Seeds covered                          50 of 50         50 of 50         50 of 50
 =====================================  ===============  ===============  ===============
 
 Every seed converges and is covered at all three processes. The worst
-seed's own range is 85% above its offset at each of them. The sigma is
+seed's own range is 80% above its offset at each of them. The sigma is
 above the 3 mV budget of the offset table at every process, so the
 offset_sigma goal of signoff/ligduo.toml (a stretch row, 10 samples in CI)
 reads as missed, and the budget stands in signoff/pending.
@@ -88,7 +86,7 @@ the quad and the string sinks.
 Sign and five bits are fixed, and the LSB stays at 0.45 mV input-referred,
 so a larger sigma is never met with a coarser LSB. R1 stays at 27 ohm and
 the DAC unit at 1.2 x IPTAT, which gives 0.47 mV a step and a range of 14.5
-mV at tt. The worst seed's range is 85% above its offset at every process,
+mV at tt. The worst seed's range is 80% above its offset at every process,
 which keeps the 25% margin that the trim needs.
 The sigma itself needs more npn13G2 units in the followers and the lower
 pair to reach 3 mV, which would add capacitance to the RF nodes that the
