@@ -13,8 +13,8 @@ differential LO of a 77 GHz FMCW radar transceiver to 76 to 81 GHz. The
 drive enters a 2 x 50 ohm termination to VCC. Emitter followers with
 resistive level shifts feed the LO and RF ports of a Gilbert cell with the
 same signal, so the cell's differential current follows tanh(v/2VT) squared.
-The core's tank picks out 2f0, and a tuned npn13G2 pair drives 100 ohm
-differential. A current DAC with sign and 5 bits moves the vertex of the DC
+The core's tank picks out 2f0, and a neutralised, tuned npn13G2 pair
+drives 100 ohm differential and stays stable into any passive load. A current DAC with sign and 5 bits moves the vertex of the DC
 transfer parabola, so the fundamental that an offset leaks is nulled in
 production with DC readings only.
 
@@ -260,10 +260,10 @@ load-line``, the tran bench at 38 and 40.5 GHz, Pin -5 dBm).
 ======================  ========  ========  ========  ========  ========  ========  ========
 Corner                  100 ohm   120 ohm   140 ohm   160 ohm   200 ohm   300 ohm   1 kohm
 ======================  ========  ========  ========  ========  ========  ========  ========
-tt                      1.332 V   1.376 V   1.419 V   1.460 V   1.542 V   1.754 V   2.196 V
+tt                      1.332 V   1.376 V   1.419 V   1.460 V   1.542 V   1.754 V   2.194 V
 slow_cold, slow_hot     1.361 V   1.404 V   1.448 V   1.491 V   1.574 V   1.768 V   2.128 V
-fast_hot                1.421 V   1.421 V   1.421 V   1.427 V   1.506 V   1.720 V   2.244 V
-slow_hot_fastpassives   1.379 V   1.376 V   1.377 V   1.417 V   1.493 V   1.655 V   1.954 V
+fast_hot                1.421 V   1.421 V   1.421 V   1.426 V   1.506 V   1.720 V   2.244 V
+slow_hot_fastpassives   1.379 V   1.376 V   1.377 V   1.417 V   1.494 V   1.655 V   1.953 V
 ======================  ========  ========  ========  ========  ========  ========  ========
 
 slow_cold and slow_hot share a process, so at 3.465 V and the same

@@ -248,8 +248,9 @@ this drawing of the output buffer.
      - high
      - A 5.7 fF cap_cmim from each buffer base to the opposite collector
        cancels that feedback, sized mid-window over the locked corners and
-       the crossings of HBTs against passives. The buffer coils were
-       retuned to 95 pH in drive (Design failures, sections 28 and 29).
+       the crossings of HBTs against passives. The coils were retuned in
+       drive, 48 pH in the core and 95 pH in the buffer (Design failures,
+       sections 28 and 29).
      - stable_mu row (mu at least 1 from 1 to 300 GHz); kick_ring row,
        open output and 30 fF a side; make crossings; the
        outbuf_neutralisation_removed fault.

@@ -389,8 +389,9 @@ sim, model at tt, on a patched copy).
 -----------------------------------------------------
 
 Every bench loaded the output with 100 ohm differential, and every row
-passed. With the load removed and no drive the macro oscillated at 65 to
-67 GHz, about 4 V peak to peak differential at tt, and each output swung
+passed. The review of the third landing (Design review, section 4) found
+that with the load removed and no drive the macro oscillated at 65 to 67
+GHz, about 4 V peak to peak differential at tt, and that each output swung
 from 1.6 to 4.0 V, which took the buffer pair to 2.37 V Vce. The stability
 bench's arithmetic on the landed extraction (scratch decks outside the
 repository, code 0, no load) gave the table below.
@@ -485,21 +486,26 @@ A base resistor damps the core tank through the buffer's input capacitance
 and costs 4 dB at the slow hot corner. A resistive shunt across the output
 tank must exceed the pair's negative conductance at every corner (2.04 mS
 at fast_hot), which 400 ohm a side does not and 235 ohm a side barely
-does, at about 1.4 dB. Crossed capacitors from each base to the opposite
+does, at a gain cost estimated near 1.4 dB and not run. Crossed capacitors from each base to the opposite
 collector cancel the base-collector feedback in differential mode and add
 to it in common mode. A single MIM between the two coil feet holds both
 feet at RF in differential mode only, so the common mode sees the coils in
 series with the 137 ohm returns, and that mode's tank loses its Q. The two
 together remove both loops and raise the gain, because the pair's Miller
-capacitance no longer loads the core tank.
+capacitance no longer loads the core tank. A copy of the final drawing
+without the neutralising MIMs (the outbuf_neutralisation_removed fault,
+make sim at tt) gives mu 0.703 at 67 GHz, rings 3.47 V peak to peak after
+the open kick and 4.21 V with 30 fF a side, and driven into an open output
+carries a tone at 70.9 GHz 8.3 dB above 2f0.
 
 The neutralising capacitance was swept with ideal capacitors and then with
 cap_cmim over the five locked corners and the four crossings of HBTs
 against passives, with 95 pH buffer coils. The least differential output
-conductance over those nine corners was +0.10 mS at 1.7 um (4.9 fF),
-+0.59 mS at 1.9 um (5.7 fF) and +0.02 mS at 2.1 um (6.8 fF). Under that
-window the output fails near 68 GHz, and above it near 90 GHz, first at
-the fast HBTs with slow passives at -40 C. The drawing uses 1.9 um.
+conductance over those nine corners was +0.10 mS at 1.7 um (4.6 fF),
++0.59 mS at 1.9 um (5.7 fF) and +0.02 mS at 2.1 um (7.0 fF). Toward the
+bottom of that window the margin closes near 68 GHz, toward the top near
+90 GHz, first at the fast HBTs with slow passives at -40 C. The drawing
+uses 1.9 um.
 
 The buffer coils were then set by the tran bench at tt and
 slow_hot_fastpassives. 75, 85, 95, 105, 115 and 125 pH gave 6.17 and 6.99,
@@ -515,7 +521,18 @@ fix, so the output partly cancelled its own tank's loss, which is worth
 1.4 dB of small-signal gain into 100 ohm there. At 81 GHz and at the slow
 hot corners the landed output conductance was already the higher one. In
 drive the buffer limits, and the tran bench's gain at 76 GHz at tt moved
-from 7.12 to 6.75 dB, while 81 GHz and the slow hot corners gained.
+from 7.12 to 6.75 dB with the core coils unchanged, while 81 GHz and the
+slow hot corners gained.
+
+Without the pair's Miller capacitance the core tank tuned up. With the 45
+pH core coils the model bench, every block as a schematic, put the fitted
+tuned load at 100 GHz, the top of its search, outside the 76 to 81 GHz of
+the model_tune row (make sim, model at tt). On the new buffer's
+extraction, 45, 48, 51 and 54 pH gave 6.74 and 7.31, 7.17 and 7.30, 7.45
+and 6.97, and 7.49 and 6.51 dB at 76 and 81 GHz at tt, and 1.45, 1.10,
+0.58 and 0.03 dB at 81 GHz at slow_hot_fastpassives (scratch transients).
+48 pH levels the band at tt, keeps 2.1 dB over the -1 dB budget at the
+worst corner, and the model bench then fits the load at 78.5 GHz.
 
 30. Neutralising routes on the buffer's signal nets
 ---------------------------------------------------

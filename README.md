@@ -237,6 +237,17 @@ Miller capacitance the core tank swings further, and the switched pair's
 base rises while its collector falls. The gain and Vce rows hold at that
 corner.
 
+The neutralising MIMs carry AC only. From the CI run's raw files, read by
+the same scratch script, each carries 0.39 mA rms (0.77 mA peak) at tt into
+100 ohm and 1.94 mA rms (2.98 mA peak) with the output open at slow_cold.
+Their routes share the 0.2 um Metal3 of the base tracks, which also carry
+the pair's input current, about three times larger at tt (an estimate from
+the model card's cin of 20 fF and the 446 mV collector swing at 76 GHz).
+The wire ratings of the SG13G2 Process Specification, Rev. 1.2, section
+3.1, are DC ratings for electromigration, which a current with no average
+does not drive, and no RMS rating was checked, so these routes stand on
+the same footing as the base tracks.
+
 ## 4 Use
 
 Two commands cover normal work.
