@@ -154,6 +154,8 @@ def spur_margin(time, outp, outn, f0=OPEN_F0, periods=PERIODS):
     wanted = abs(spectrum.harmonics(time, differential, f0, periods, count=2)[1])
     spurs = [spectrum.off_harmonic(time, trace, f0, periods) for trace in (differential, (outp + outn) / 2)]
     largest, where = max(spurs)
+    if not (wanted > 0 and largest > 0):
+        raise ValueError("no 2f0 tone or no floor to compare it with")
     return 20 * np.log10(wanted / largest), where
 
 

@@ -159,3 +159,11 @@ def test_harmonics_are_not_spurs():
     wanted = 0.3 * np.cos(2 * np.pi * 2 * f0 * time) + 0.1 * np.cos(2 * np.pi * 3 * f0 * time)
     margin, _ = post.spur_margin(time, 2.6 + wanted / 2, 2.6 - wanted / 2, f0)
     assert margin > 80
+
+
+def test_no_2f0_fails():
+    f0 = 40.5e9
+    time = np.linspace(0, 1.0211e-9, 20001)
+    flat = np.full_like(time, 2.6)
+    with pytest.raises(ValueError):
+        post.spur_margin(time, flat, flat, f0)
