@@ -50,9 +50,10 @@ def mu(s):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
-def output_impedance(zdd, source):
-    """Differential output impedance with the input port closed by source ohms."""
-    return zdd[:, 1, 1] - zdd[:, 0, 1] * zdd[:, 1, 0] / (zdd[:, 0, 0] + source)
+def port_impedance(zdd, port, ohms):
+    """Impedance into one port of a two-port whose other port is closed by ohms."""
+    other = 1 - port
+    return zdd[:, port, port] - zdd[:, port, other] * zdd[:, other, port] / (zdd[:, other, other] + ohms)
 
 
 def common_mode_admittance(z4):
@@ -89,8 +90,8 @@ def figures(frequency, z4):
     s = s_from_z(zdd, Z0_DIFF)
     stability = mu(s)
     # each port closed by 100 ohm at the other end
-    zin = zdd[:, 0, 0] - zdd[:, 0, 1] * zdd[:, 1, 0] / (zdd[:, 1, 1] + Z0_DIFF)
-    zout = output_impedance(zdd, Z0_DIFF)
+    zin = port_impedance(zdd, 0, Z0_DIFF)
+    zout = port_impedance(zdd, 1, Z0_DIFF)
     input_db = reflection_db(zin, Z0_DIFF)
     output_db = reflection_db(zout, Z0_DIFF)
     common = common_mode_admittance(z4).real
