@@ -99,7 +99,8 @@ Condition                    Range
 Supply VCC                   3.135 to 3.465 V
 Temperature                  -40 to 105 C
 Input                        38 to 40.5 GHz, -5 dBm available into 100 ohm
-                             differential, from a 100 ohm source
+                             differential, from a 100 ohm source, 50 ohm a
+                             side (section 4.4)
 Load                         100 ohm differential, DC-coupled; stable into
                              any passive load (section 4.4)
 Bias                         IREF 100 uA, IPTAT 10 uA at 27 C (PTAT)
@@ -182,10 +183,14 @@ and missed in 2 of the 50 runs at 81 GHz (38.43 dBc, slow_hot, seed 9, and
 4.4 Stability into any passive load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The macro is unconditionally stable in both modes at every locked corner
-and at the four crossings of HBTs against passives: any passive source at
-the input and any passive load at the output, open, capacitive, inductive
-or a line, leave it stable (CI and crossings runs, every block extracted).
+With the input driven from the 100 ohm source of section 3, 50 ohm a
+side, any passive load at the output, open, capacitive, inductive or a
+line, leaves the macro stable in both modes at every locked corner and at
+the four crossings of HBTs against passives (CI and crossings runs, every
+block extracted). The input's common mode is not stable with every passive
+source: with fast HBTs and slow passives at -40 C (fast_cold_slowpassives),
+a low-loss inductive common-mode source at the inputs fails, and the macro
+oscillates in the input common mode (Design failures, section 32).
 The buffer pair is neutralised by a MIM from each base to the opposite
 collector, and its coil feet are joined by one MIM, which leaves the output
 tank without Q in common mode.

@@ -8,8 +8,8 @@ Design review
 The plan was reviewed before design work by reviewers who had not written
 it. They worked concrete cases through it by hand and reported only faults
 that they could show. A second reading of the plan and the specification
-added three cases (D1 to D3). Every fault below has its fix in the
-circuits, and the last column names the test or run that covers it.
+added three cases (D1 to D3). Every fault below has its fix or the reason
+for none, and the last column names the test or run that covers it.
 
 1. Faults and fixes
 -------------------
@@ -278,7 +278,28 @@ this drawing of the output buffer.
      - open_load_tones row (no tone off the harmonics within 40 dB of 2f0,
        open and 30 fF); make crossings with the stability benches.
 
-5. Checked and found sound
+5. Review of the stable macro
+-----------------------------
+
+The neutralised macro was run with reactive sources at the input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - At fast_cold_slowpassives the inputs driven together show -0.46 ohm
+       at 114 GHz; a low-loss inductive common-mode source oscillates.
+     - medium
+     - None in the circuit; the datasheet states 50 ohm a side.
+     - Scratch runs outside CI (Design failures, section 32).
+
+6. Checked and found sound
 --------------------------
 
 The reviewers also worked through the sign of the trim and its injection

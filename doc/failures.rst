@@ -572,3 +572,54 @@ first and then switching to KLU did not help, because the transient
 solves its own point again. The tran deck now runs on Sparse, as the
 quiet, kick and openload decks do, and gives the same gain to 0.001 dB
 (make sim, tran at slow_cold).
+
+32. Input common mode unstable with a low-loss inductive source
+----------------------------------------------------------------
+
+The stability bench closes each input pin by 50 ohm when it forms the
+differential two-port and the output's common mode, so no project run
+left the input's common mode to a reactive source, and the datasheet,
+section 4.4, claimed stability with any passive source at the input. At
+the fast_cold_slowpassives crossing (ff MOS, bcs HBTs, wcs resistors and
+capacitors, 3.135 V, -40 C) that is false. The figures below come from
+scratch decks outside the repository on the circuits and layouts that
+this commit carries: the whole macro with all four drawn blocks extracted
+and the coils and wire loads of the top level, code 0, IREF 100 uA and
+IPTAT 10 uA at 27 C both drawn from VCC, no drive. They are not a CI run
+and were not run again for this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - fast_cold_slowpassives
+     - tt
+   * - Impedance of INP and INN driven together, output open, AC at the
+       bias point
+     - real part -0.46 ohm with -10.8 ohm of reactance at 114 GHz,
+       negative from about 110 to 118 GHz
+     - +1.0 ohm or more, 40 to 200 GHz
+   * - Common-mode two-port (both inputs, both outputs), least
+       Edwards-Sinsky mu from 1 to 500 GHz, 25 ohm reference
+     - -3.1
+     - 1.06
+   * - Each input through 30 pH and 0.2 ohm to one node held at VCC by
+       10 pF, 100 ohm across the outputs, a 1 mA, 3 ps kick into both
+       inputs
+     - grows into a steady oscillation near 114 GHz, about 84 mV peak to
+       peak on the input common mode after 3 ns
+     - decays by 10^6
+
+With the pins left open (the on-chip termination alone) the same kick
+decays at that crossing. At ff with bcs HBTs and passives, 3.465 V and -40
+C, the real part reaches -0.03 ohm and the common-mode mu -0.33. The five
+locked corners give a common-mode mu of 1.05 or more, and the differential
+two-port's mu is at least 1.02 at every corner and crossing. No row of the
+specification is missed, because the rows are taken with a 100 ohm
+differential source, and with 50 ohm a side, or with the pins open, the
+macro is stable at that crossing. The loop inside the macro that makes the
+negative resistance was not traced.
+
+Fix: none in the circuit. The datasheet, sections 3 and 4.4, now states
+the input source as 100 ohm, 50 ohm a side, and says that a low-loss
+inductive common-mode source at fast_cold_slowpassives oscillates.
