@@ -78,13 +78,18 @@ build/model/ligduo.osdi: model/ligduo.va
 
 layout: $(GDS)
 
+# The kit's PCell library writes each preprocessed module under one fixed
+# name in the temporary folder and deletes it once loaded, so klayout runs
+# side by side can lose it. Each run gets a temporary folder of its own.
 build/layout/%.gds: layout/%.py layout/kit.py
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
+	mkdir -p build/layout build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd out=$@
 
 layout-png: layout
 	for block in $(BLOCKS); do \
-	    KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py -rd gds=build/layout/$$block.gds \
+	    mkdir -p build/tmp/$$block-png; \
+	    TMPDIR=$(CURDIR)/build/tmp/$$block-png KLAYOUT_PATH=$(KLAYOUT_PATH) \
+	        klayout -zz -r layout/picture.py -rd gds=build/layout/$$block.gds \
 	        -rd out=doc/img/$${block}_layout.png || exit 1; \
 	done
 

@@ -623,3 +623,17 @@ negative resistance was not traced.
 Fix: none in the circuit. The datasheet, sections 3 and 4.4, now states
 the input source as 100 ohm, 50 ohm a side, and says that a low-loss
 inductive common-mode source at fast_cold_slowpassives oscillates.
+
+33. Lost PCell module when layouts are built side by side
+---------------------------------------------------------
+
+A clean-clone run of .ci/run ended in SIGNOFF FAIL on the ligduo
+configuration, because the build of the outbuf_neutralisation_removed
+fault failed: the kit's PCell library could not find
+/tmp/bondpad_code_pre.py. The library writes each preprocessed PCell
+module under one fixed name in the temporary folder, loads it and deletes
+it, so klayout runs that start together, as the configurations' builds
+do, can delete each other's file. Four layout scripts started together
+lost it in 2 of 12 runs. Each klayout run of the Makefile now has a
+temporary folder of its own under build/tmp, and the same test then lost
+nothing in 24 runs.
