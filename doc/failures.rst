@@ -637,3 +637,17 @@ do, can delete each other's file. Four layout scripts started together
 lost it in 2 of 12 runs. Each klayout run of the Makefile now has a
 temporary folder of its own under build/tmp, and the same test then lost
 nothing in 24 runs.
+
+34. Metal2 beside the buffer's cascode channel
+----------------------------------------------
+
+A DRC run outside signoff found one violation of the kit's rule M2.e in
+the drawn buffer: the Metal2 riser from the dummy feed's vcc end stood
+0.22 um from the left cascode channel over a run of 1.66 um, where both
+are wider than 0.39 um and the rule asks 0.24 um. The sign-off DRC passed
+that drawing: the kit's deck checks M2.e as a separation between the metal
+and its own wide part, and KLayout reports no pair there. The riser now
+starts 0.26 um from the channel and is 0.42 um wide, with 0.095 um of
+Metal2 around its via. A space check of the wide-line rules of Metal1 to
+Metal5 (M1.e, Mn.e), run on all four drawn blocks with a scratch script,
+then found nothing.

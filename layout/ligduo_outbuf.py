@@ -575,11 +575,14 @@ def draw_dummy_feed(buffer):
     dmy, vcc = sorted(buffer.pins(cell, trans, (8, 2)), key=lambda b: b[0])
     feed = (vcc[1] - 0.1, vcc[3] + 0.1)
 
-    # vcc end across to the coil return's vcc pad on Metal2
+    # vcc end across to the coil return's vcc pad on Metal2. The riser keeps
+    # 0.26 um from the cascode channel, which is wider than 0.39 um and runs
+    # beside it for more than 1 um, so the two need 0.24 um (rule M2.e).
     buffer.rect(METAL[1], vcc[0], feed[0], vcc[2], feed[1])
     buffer.via_array(1, vcc[0], feed[0], vcc[2], feed[1])
-    buffer.rect(METAL[2], vcc[0], feed[0], vcc[2], TOP - 9.7)
-    buffer.rect(METAL[2], vcc[0], TOP - 10.1, -45.0, TOP - 9.7)
+    riser = (-CAS_COLUMN[0] + 0.26, vcc[2])
+    buffer.rect(METAL[2], riser[0], feed[0], riser[1], TOP - 9.7)
+    buffer.rect(METAL[2], riser[0], TOP - 10.1, -45.0, TOP - 9.7)
 
     # dmy end across to the left dmy column on Metal3
     buffer.rect(METAL[1], dmy[0], feed[0], dmy[2], feed[1])
